@@ -1,0 +1,51 @@
+# KOKUM build
+
+SHELL := /bin/bash
+KIT := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/$(KIT)/libs.tech/xschem/xschemrc
+XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+
+LEAVES := kokum_pair kokum_ssap kokum_var kokum_dac kokum_det kokum_cmp kokum_buf
+CORE_PARTS := $(patsubst %,build/cells/%.spice,kokum_pair kokum_ssap kokum_var kokum_dac) spice/kokum_bank.sp spice/kokum_core.sp
+NETLISTS := $(patsubst %,build/netlist/%.spice,kokum_core kokum_det kokum_cmp kokum_buf)
+
+.PHONY: all netlists rtl tools clean
+.DELETE_ON_ERROR:
+
+all: tools netlists rtl
+
+# Check tools and kit
+tools:
+	@for tool in xschem ngspice iverilog vvp signoff; do \
+	  command -v $$tool >/dev/null || { echo "make: missing tool: $$tool" >&2; exit 1; }; done
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
+	@test -f "$(XSCHEMRC)" || { echo "make: missing kit: $(KIT) (no $(XSCHEMRC))" >&2; exit 1; }
+	@test -f /usr/local/lib/ngspice/ivlng.so || { echo "make: missing tool: ngspice's ivlng.so for d_cosim" >&2; exit 1; }
+	@mkdir -p $(HOME)/.xschem
+
+netlists: $(NETLISTS)
+
+# Netlist leaf cells
+build/cells/%.spice: cells/%.sch cells/%.sym | tools
+	@mkdir -p $(@D)
+	cd cells && xschem $(XSCHEM_FLAGS) -o $(CURDIR)/$(@D) -N $(@F) $(<F) >/dev/null
+	@grep -q '^\.subckt $*' $@ || { echo "make: xschem wrote no subcircuit for $*" >&2; rm -f $@; exit 1; }
+
+# Join the drawn core with its leaves
+build/netlist/kokum_core.spice: $(CORE_PARTS)
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+build/netlist/%.spice: build/cells/%.spice
+	@mkdir -p $(@D)
+	cp $< $@
+
+rtl: build/rtl/kokum_cal.vvp
+
+# Compile the logic for d_cosim
+build/rtl/kokum_cal.vvp: rtl/kokum_cal.sv | tools
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+clean:
+	rm -rf build

@@ -1,0 +1,71 @@
+* kokum_cmp alternating +-5 mV decisions
+.include $ROOT/build/cells/kokum_cmp.spice
+.options method=gear reltol=1e-4
+.param cm=0.55 hdv=2.5m
+
+* Drive the supply
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.5
+csup vdd 0 1n
+
+* Strobe at 1 GHz from 1 ns
+vclk clk0 0 pulse(0 {vdd} 0.99n 20p 20p 480p 1n)
+rclk clk0 clk 1k
+
+* Alternate +5 mV and -5 mV, changing on falling edges as the logic does
+vip ip0 0 pwl(0 {cm+hdv} 1.5n {cm+hdv} 1.52n {cm-hdv} 2.5n {cm-hdv} 2.52n {cm+hdv}
++ 3.5n {cm+hdv} 3.52n {cm-hdv} 4.5n {cm-hdv} 4.52n {cm+hdv} 5.5n {cm+hdv} 5.52n {cm-hdv}
++ 6.5n {cm-hdv} 6.52n {cm+hdv} 7.5n {cm+hdv} 7.52n {cm-hdv} 8.5n {cm-hdv} 8.52n {cm+hdv}
++ 9.5n {cm+hdv} 9.52n {cm-hdv})
+vin in0 0 pwl(0 {cm-hdv} 1.5n {cm-hdv} 1.52n {cm+hdv} 2.5n {cm+hdv} 2.52n {cm-hdv}
++ 3.5n {cm-hdv} 3.52n {cm+hdv} 4.5n {cm+hdv} 4.52n {cm-hdv} 5.5n {cm-hdv} 5.52n {cm+hdv}
++ 6.5n {cm+hdv} 6.52n {cm-hdv} 7.5n {cm-hdv} 7.52n {cm+hdv} 8.5n {cm+hdv} 8.52n {cm-hdv}
++ 9.5n {cm-hdv} 9.52n {cm+hdv})
+
+* Hold each input on a kit MIM as in kokum_det
+* 200 Ohm settles a 10 mV step well within the half cycle.
+rip ip0 inp 200
+rin in0 inn 200
+xcp inp 0 cap_cmim w=18.3e-6 l=18.3e-6 m=1
+xcn inn 0 cap_cmim w=18.3e-6 l=18.3e-6 m=1
+
+xdut inp inn clk cmp vdd 0 kokum_cmp
+* Load CMP with a logic input
+ccmp cmp 0 3f
+
+* Start the latch at CMP = 0, so the first strobe (+5 mV) must flip it
+.ic v(xdut.q)=0 v(xdut.qb)={vdd}
+
+.save v(clk) v(cmp) v(vdd)
+
+.control
+set noaskquit
+tran 1p 11n
+
+* Read CMP on each falling edge after a strobe
+linearize v(cmp) v(vdd)
+let errors = 0
+let off_rail = 0
+let k = 1
+while k <= 10
+  let index = 1500 + (k - 1) * 1000
+  let level = v(cmp)[index] / v(vdd)[index]
+  let dec = level gt 0.5
+  if level gt 0.1 and level lt 0.9
+    let off_rail = off_rail + 1
+  end
+  let expect = k - 2 * floor(k / 2)
+  if dec ne expect
+    let errors = errors + 1
+  end
+  echo "dec_$&k = $&dec"
+  let k = k + 1
+end
+* Refuse the figures if CMP sat between the rails at a read
+if off_rail gt 0
+  echo "cmp_alt: CMP was between the rails at $&off_rail reads"
+  quit 1
+end
+echo "errors = $&errors"
+.endc
+.end

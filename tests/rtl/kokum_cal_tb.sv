@@ -1,0 +1,253 @@
+// kokum_cal testbench
+
+`timescale 1ps / 1ps
+
+module kokum_cal_tb;
+
+  localparam int Period = 1000;
+  localparam int Never = 16;
+
+  // The slow-corner clock tree and output buffer delay the codes past the
+  // next rising edge, so a strobe taken there would judge the previous code.
+  localparam int OutputDelay = 550;
+  localparam int StartupTime = 1500;
+
+  logic       clk = 1'b0;
+  logic       rst_n;
+  logic       start;
+  logic       enable;
+  logic [4:0] band;
+  logic       cmp;
+  logic       osc_en;
+  logic [3:0] tail;
+  logic       done;
+  logic       short;
+  logic       over;
+
+  logic [3:0] tail_seen;
+  logic       osc_seen;
+  time        osc_on_time;
+  int         threshold = Never;
+
+  int         passed = 0;
+  int         failed = 0;
+
+  logic [3:0] expect_code[0:13];
+  int         expect_done;
+  logic [3:0] expect_final;
+  logic       expect_short;
+  logic       expect_over;
+
+  kokum_cal dut (.*);
+
+  always #(Period / 2) clk = ~clk;
+
+  // Delay the outputs as routed logic would
+  always @(tail) tail_seen <= #OutputDelay tail;
+  always @(osc_en) osc_seen <= #OutputDelay osc_en;
+  always @(posedge osc_seen) osc_on_time = $time;
+
+  // Strobe the behavioural comparator
+  always @(posedge clk)
+    cmp <= (osc_seen === 1'b1) && ($time - osc_on_time >= StartupTime)
+        && (int'(tail_seen) >= threshold);
+
+  task automatic report(input string name, input bit ok, input string detail);
+    if (ok) begin
+      passed++;
+      $display("case %s: pass", name);
+    end else begin
+      failed++;
+      $display("case %s: FAIL %s", name, detail);
+    end
+  endtask
+
+  // Reduce with XOR, since any X or Z bit turns the parity to X
+  function automatic bit outputs_known();
+    return (^{osc_en, tail, done, short, over}) !== 1'bx;
+  endfunction
+
+  // Apply inputs just after a rising edge
+  task automatic next_rise();
+    @(posedge clk);
+    #100;
+  endtask
+
+  // Work out the trial codes that a comparator at level must give
+  task automatic plan_search(input int level);
+    logic [3:0] result;
+    logic [3:0] trial;
+    int         cycle;
+
+    result = 4'b1111;
+    cycle  = 0;
+    for (int b = 3; b >= 0; b--) begin
+      trial = result & ~(4'b0001 << b);
+      repeat ((b == 3) ? 3 : 2) begin
+        expect_code[cycle] = trial;
+        cycle++;
+      end
+      if (int'(trial) >= level) result = trial;
+    end
+
+    expect_code[9]  = result;
+    expect_code[10] = result;
+    if (result == 4'd0) begin
+      expect_done = 11;
+      for (int c = 11; c <= 13; c++) expect_code[c] = result;
+    end else begin
+      expect_done = 13;
+      expect_code[11] = result - 4'd1;
+      expect_code[12] = result - 4'd1;
+      expect_code[13] = result;
+    end
+    expect_final = result;
+    expect_short = (result == 4'd15) && (level > 15);
+    expect_over  = (result == 4'd0);
+  endtask
+
+  // Follow a search from the next falling edge and compare every cycle
+  task automatic check_search(input string name, input int level, input bit osc_after);
+    string detail;
+    bit    ok;
+
+    plan_search(level);
+    ok = 1'b1;
+    detail = "";
+    for (int c = 0; c <= 13; c++) begin
+      @(negedge clk);
+      #1;
+      if (ok && tail !== expect_code[c]) begin
+        ok = 1'b0;
+        $sformat(detail, "cycle %0d tail %0d, expected %0d", c, tail, expect_code[c]);
+      end
+      if (ok && done !== (c >= expect_done)) begin
+        ok = 1'b0;
+        $sformat(detail, "cycle %0d done %b, expected done at cycle %0d", c, done, expect_done);
+      end
+      if (ok && osc_en !== ((c < expect_done) ? 1'b1 : osc_after)) begin
+        ok = 1'b0;
+        $sformat(detail, "cycle %0d osc_en %b", c, osc_en);
+      end
+    end
+    if (ok && (short !== expect_short || over !== expect_over)) begin
+      ok = 1'b0;
+      $sformat(detail, "short %b over %b, expected %b %b", short, over, expect_short, expect_over);
+    end
+    report(name, ok, detail);
+  endtask
+
+  // Release a one-cycle start pulse
+  task automatic pulse_start();
+    start = 1'b1;
+    fork
+      begin
+        next_rise();
+        start = 1'b0;
+      end
+    join_none
+  endtask
+
+  initial begin
+    string detail;
+    bit    ok;
+    static int    levels[6] = '{0, 1, 7, 8, 15, Never};
+    static string names[6] = '{"threshold_0", "threshold_1", "threshold_7", "threshold_8",
+                               "threshold_15", "threshold_never"};
+
+    // Hold reset from time zero
+    rst_n  = 1'b0;
+    start  = 1'b0;
+    enable = 1'b0;
+    band   = 5'd0;
+    #1;
+    ok = outputs_known() && {osc_en, tail, done, short, over} == '0;
+    repeat (3) @(negedge clk);
+    #1;
+    ok = ok && outputs_known() && {osc_en, tail, done, short, over} == '0;
+    next_rise();
+    rst_n = 1'b1;
+    repeat (4) @(negedge clk);
+    #1;
+    ok = ok && outputs_known() && {osc_en, tail, done, short, over} == '0;
+    report("reset_outputs", ok, "an output is X, Z or set");
+
+    // Enable after reset with no start
+    next_rise();
+    band = 5'd3;
+    threshold = 6;
+    enable = 1'b1;
+    check_search("enable_after_reset", 6, 1'b1);
+
+    // Change band while enabled
+    next_rise();
+    band = 5'd4;
+    threshold = 9;
+    check_search("band_change_enabled", 9, 1'b1);
+
+    // Change band again in mid-search
+    next_rise();
+    band = 5'd5;
+    threshold = 11;
+    repeat (4) @(negedge clk);
+    next_rise();
+    band = 5'd6;
+    threshold = 3;
+    check_search("band_change_mid_search", 3, 1'b1);
+
+    // Cycle enable on the same band
+    next_rise();
+    enable = 1'b0;
+    @(negedge clk);
+    #1;
+    ok = (osc_en === 1'b0) && (tail === 4'd3) && (done === 1'b1);
+    repeat (3) next_rise();
+    threshold = 10;
+    enable = 1'b1;
+    @(negedge clk);
+    #1;
+    ok = ok && (osc_en === 1'b1) && (tail === 4'd3);
+    repeat (13) begin
+      @(negedge clk);
+      #1;
+      ok = ok && (osc_en === 1'b1) && (tail === 4'd3) && (done === 1'b1);
+    end
+    report("enable_cycle_stored", ok, "tail moved or osc_en late");
+
+    // Change band while disabled
+    next_rise();
+    enable = 1'b0;
+    repeat (2) next_rise();
+    band = 5'd7;
+    threshold = 12;
+    @(negedge clk);
+    #1;
+    ok = (done === 1'b0) && (osc_en === 1'b0);
+    report("band_change_disabled", ok, "done still set or osc_en high");
+    repeat (2) next_rise();
+    band = 5'd6;
+    threshold = 5;
+    repeat (2) next_rise();
+    enable = 1'b1;
+    check_search("enable_after_clear", 5, 1'b1);
+
+    // Calibrate with start while disabled
+    next_rise();
+    enable = 1'b0;
+    repeat (3) next_rise();
+    for (int i = 0; i < 6; i++) begin
+      threshold = levels[i];
+      pulse_start();
+      check_search(names[i], levels[i], 1'b0);
+      repeat (2) next_rise();
+      detail = $sformatf("tail %0d osc_en %b done %b", tail, osc_en, done);
+      report({names[i], "_held"}, tail === expect_final && osc_en === 1'b0 && done === 1'b1,
+             detail);
+    end
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "kokum_cal testbench failed");
+    $finish;
+  end
+
+endmodule
