@@ -49,3 +49,26 @@ build/rtl/kokum_cal.vvp: rtl/kokum_cal.sv | tools
 
 clean:
 	rm -rf build
+
+.PHONY: main test test-own signoff-run
+
+# Run the whole oscillator at typical
+main: all
+	signoff sim signoff/kokum.toml osc --corner tt
+
+# Run the project's own tests
+test-own: all
+	tclsh tests/rtl/run.tcl
+	tclsh tests/leeson/run.tcl
+
+# Sign off every configuration, then list what is still open
+signoff-run: all
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: test-own signoff-run
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending

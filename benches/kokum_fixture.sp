@@ -1,0 +1,59 @@
+* KOKUM bench fixture
+* Sources, bias generators and loads around the oscillator. A bench sets the
+* parameters band and vtune, and drives EN and T3..T0 itself.
+
+.include $ROOT/spice/kokum.sp
+.include $ROOT/spice/kokum_coil.sp
+.include $ROOT/spice/lo_load.sp
+
+* supply through its bond wire resistance
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.5
+cdec vdd 0 1n
+
+* reference current with its source's output resistance
+iref vdd iref 50u
+riref vdd iref 1meg
+
+* VB generator: a diode-connected npn13G2 at the pair's current density plus 150 mV of rppd
+ivb vdd vbg 250u
+xrvb vbg vbq 0 rppd w=1e-6 l=2.2e-6 m=1 b=0
+xqvb vbq vbq 0 0 npn13G2 Nx=1
+rvb vbg vb 1k
+cvb vb 0 10p
+
+* replica target, tank common mode plus half the differential target
+vtgts vtgts 0 {vdd+0.25}
+rtgt vtgts vtgt 1k
+ctgt vtgt 0 10p
+
+* varactor control
+vtunes vtunes 0 {vtune}
+rtune vtunes vtune_pin 1k
+ctune vtune_pin 0 10p
+
+* band code: held at its value for DC and AC, raised after t = 0 in a transient
+* because a saturated npn13G2 cannot start one
+.param b4={floor(band/16)} b3={floor(band/8)-2*floor(band/16)} b2={floor(band/4)-2*floor(band/8)}
+.param b1={floor(band/2)-2*floor(band/4)} b0={band-2*floor(band/2)}
+vb4s b4s 0 dc {vdd*b4} pwl(0 0 20p 0 40p {vdd*b4})
+vb3s b3s 0 dc {vdd*b3} pwl(0 0 20p 0 40p {vdd*b3})
+vb2s b2s 0 dc {vdd*b2} pwl(0 0 20p 0 40p {vdd*b2})
+vb1s b1s 0 dc {vdd*b1} pwl(0 0 20p 0 40p {vdd*b1})
+vb0s b0s 0 dc {vdd*b0} pwl(0 0 20p 0 40p {vdd*b0})
+rb4 b4s b4 1k
+rb3 b3s b3 1k
+rb2 b2s b2 1k
+rb1 b1s b1 1k
+rb0 b0s b0 1k
+
+* comparator strobe, 1 GHz, falling edges at 0.25 ns past each whole nanosecond
+vclks clks 0 pulse({vdd} 0 0.24n 20p 20p 0.48n 1n)
+rclk clks clk 1k
+
+* oscillator and its LO load
+xdut vdd 0 en b4 b3 b2 b1 b0 t3 t2 t1 t0 vtune_pin iref vb vtgt clk cmp lop lon kokum
+xload lop lon 0 lo_load
+
+* tank noise: 4kT/Rp of about 150 ohm over the 100 GHz of a 5 ps draw, seeded
+inoise xdut.tp xdut.tn dc 0 trrandom(2 5p 0 3u 0)

@@ -1,0 +1,50 @@
+KOKUM pn: Leeson estimate of the phase noise at 1 MHz from the 60 GHz band
+* The estimate takes the tank's Q and Rp from .ac with the tail off, and the noise current
+* of the running core into a differential short from .noise at the tank's centre
+* frequency. ngspice has no periodic noise analysis, so this is an estimate.
+.param band=12 vtune={vdd/2} tail=8
+.csparam vdd_value={vdd}
+.include $ROOT/benches/kokum_fixture.sp
+
+* tail code and enable, held for DC
+.param t3={floor(tail/8)} t2={floor(tail/4)-2*floor(tail/8)} t1={floor(tail/2)-2*floor(tail/4)} t0={tail-2*floor(tail/2)}
+vt3 t3s 0 {vdd*t3}
+rt3 t3s t3 1k
+vt2 t2s 0 {vdd*t2}
+rt2 t2s t2 1k
+vt1 t1s 0 {vdd*t1}
+rt1 t1s t1 1k
+vt0 t0s 0 {vdd*t0}
+rt0 t0s t0 1k
+vens ens 0 0
+ren ens en 1k
+
+* tank probe: a test current for .ac and a noiseless differential short for .noise
+itest xdut.tp xdut.tn dc 0 ac 1
+rshort xdut.tp xdut.tn 1e12 noisy=0
+
+.control
+* tank alone, tail off
+ac lin 801 40g 80g
+let z = mag(v(xdut.tp) - v(xdut.tn))
+meas ac tank_rp_ohm max z
+meas ac f0 max_at z
+let z3 = tank_rp_ohm / sqrt(2)
+meas ac f_low when z=$&z3 rise=1
+meas ac f_high when z=$&z3 fall=1
+let tank_q = f0 / (f_high - f_low)
+let tank_f0_ghz = f0 / 1e9
+echo "tank_f0_ghz = $&tank_f0_ghz"
+echo "tank_q = $&tank_q"
+echo "tank_rp_ohm = $&tank_rp_ohm"
+
+* running core into the short at the tank frequency
+alter vens dc = $&vdd_value
+alter rshort = 1
+noise v(xdut.tp, xdut.tn) itest lin 1 $&f0 $&f0
+setplot noise1
+let noise_in2 = onoise_spectrum * onoise_spectrum
+echo "noise_in2 = $&noise_in2"
+echo "amp_v = 0.5"
+.endc
+.end

@@ -1,0 +1,84 @@
+# KOKUM design notes
+
+Each note records a failure met while designing KOKUM, what caused it and what was done. Figures come
+from the schematic unless a note says otherwise.
+
+## Saturated npn13G2 in a transient
+
+A transient that starts with a bank unit on stops at its first time point ("Timestep too small;
+initial timepoint"). A unit switched on during the run settles away from its DC point (bases at
+0.81 V instead of 0.93 V at tt), and its 60 GHz Q read from the transient is 4 to 8.5 against 16.3
+from `.ac`. In the whole oscillator, `method=trap` stops with the same message on a bank switch when
+the tail turns on.
+
+The cause is the epitaxial charge (`qco`) of the kit's VBIC model in ngspice's transient: in a
+scratch copy of the model with `qco = 0` the transient agrees with `.ac` (Q 16.2 against 16.3) and the
+first time point passes, while `.ac` and DC do not move. A device held at fixed voltages shows a
+spurious base current that grows as one over the time step and exponentially with the forward
+base-collector voltage (94 uA at 0.8 V with 0.1 ps trapezoidal steps, against 0.46 uA at DC). Less or
+more base drive, Nx = 2, faster driver edges and the solver options tried (step, method, xmu, reltol,
+abstol, chgtol) did not remove it.
+
+What is done: the kit's model is used unchanged. Benches raise the B pins 20 ps after t = 0, and every
+oscillator transient uses `method=gear` with 0.5 ps steps, which runs through and gives a unit Q of
+8.5 at tt (5.5 at slow, 13.7 at fast). Transient figures at codes with many units on are therefore
+pessimistic in tank loss, so in tail current and amplitude. The bank's Q and capacitance are judged
+from `.ac` (`ssap_q`).
+
+## Numerical damping of the tank
+
+Gear integration damps an LC tank. At band code 0 and tail code 0 (tt) the frequency reads 61.74 GHz
+with gear at 0.5 ps, 62.24 GHz with gear at 0.25 ps, and 62.29 GHz with trapezoidal steps of 0.5 ps;
+the amplitude reads 6% low at 0.5 ps. Trapezoidal integration fails on the bank (see above), so every
+oscillator bench uses gear at 0.5 ps and its frequencies read about 0.8% low and its amplitudes about
+6% low. The calibration loop sees the same damped tank through the detector, so it still lands on the
+code that the simulation needs.
+
+## StrongARM too slow at the slow corner
+
+A PMOS-input StrongARM (outputs reset low, NOR latch) read 0 on every decision at slow (ss, 1.14 V,
+-20 C) with 0.50 to 0.55 V inputs, because three stacked PMOS devices had too little gate drive to
+regenerate. An NMOS-input StrongARM with a level-shifted second pair decided correctly but took 600 to
+700 ps at slow, past the 0.5 ns between the strobe and the logic's sampling edge. The comparator is
+therefore a double-tail latch whose decisions reset low into an SR latch (0.37 to 0.46 ns at slow,
+no error in `cmp_alt` at tt, slow and fast). This is a departure from the specification's StrongARM
+and stays on the open list.
+
+## Detector sink gated in its source
+
+With the EN switch in the source of the 100 uA sink, the sink gave 64 uA. The mirror runs near
+subthreshold (Vgs about 0.34 V), so the switch's 22 mV cost a third of the current. The switch now sits
+in the drain.
+
+## Tail gating through the mirror gates
+
+The tail DAC's mirror devices carry about 15 pF of gate capacitance. Gating EN or a tail bit by pulling
+those gates to VSS would need about 100 ns to restore them from the 50 uA reference, against a 3 ns
+start-up. The mirror gates stay on NBIAS, and EN and the bits switch series devices in the drains
+instead.
+
+## Bank ratio short with a 7 fF unit
+
+A unit MIM of 2.16 um a side (7 fF) gave a whole-tank capacitance ratio of only 1.60 to 1.64 from code
+31 to code 0. The MIM is 2.3 um a side (8.3 fF), which gives 1.73 at tt.
+
+## NMOS varactor Q
+
+An inversion-mode NMOS varactor had a Q of 21 at its high-capacitance end. The PMOS in an n-well gives
+150, so the varactor is a PMOS with its source and drain on VTUNE.
+
+## Buffer base bias
+
+With the bases biased at about 0.92 VDD, the base current loaded the divider and left the tail node at
+20 to 50 mV, so the tail gave 1.5 to 3 mA. The divider now sits at about 0.89 VDD.
+
+## Symbol and schematic pins
+
+xschem exits with status 10, though it writes a netlist, when a symbol's pin directions differ from the
+schematic's pins. The Makefile treats that as a failure, so symbol pins carry the schematic's
+directions.
+
+## Unknown outputs in the reset test
+
+Icarus' `$isunknown` returned 1 on a concatenation of known bits, which failed the reset case of the
+logic's testbench. The testbench compares an XOR reduction with `1'bx` instead.
