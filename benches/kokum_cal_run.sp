@@ -20,13 +20,13 @@ renable enables enable 1k
 .csparam vhalf={vdd/2}
 .csparam cycle={cycle}
 .csparam vtarget=0.5
-.options method=gear reltol=1e-4
-.tran 0.5p {17.7n+3.1n*cycle}
+.options method=trap reltol=1e-3
+.tran 0.75p {17.7n+3.1n*cycle}
 
 .control
 save v(xdut.tp) v(xdut.tn) v(en) v(done) v(over) v(cmp) v(t3) v(t2) v(t1) v(t0)
 save v(vdd) v(vsup) v(iref) v(vb) v(vbg) v(vtgt) v(vtgts) v(lop) v(lon)
-save v(xdut.xcore.e) v(xdut.xcore.xpair.bp) v(xdut.xcore.xpair.bn) v(xdut.xbuf.e)
+save v(xdut.e) v(xdut.xcore.xpair.bp) v(xdut.xcore.xpair.bn) v(xdut.xbuf.e)
 save v(xdut.xcore.xvar.gp) v(xdut.xcore.xvar.gn) v(vtune_pin) v(xdut.vdet) v(xdut.vrep)
 save v(xdut.xcore.xbank.xb4u0.a) v(xdut.xcore.xbank.xb4u0.b)
 save v(xdut.xcore.xbank.xb4u1.a) v(xdut.xcore.xbank.xb4u1.b)
@@ -108,9 +108,11 @@ let n = length(v(t3)) - 1
 let tail_code = 8 * (v(t3)[n] gt vhalf) + 4 * (v(t2)[n] gt vhalf) + 2 * (v(t1)[n] gt vhalf) + (v(t0)[n] gt vhalf)
 
 * headroom and stress at the calibrated code
-meas tran dac_min_v min v(xdut.xcore.e) from=$&t_first to=$&t_last
-meas tran vbc_p max v(xdut.xcore.xpair.bp)-v(xdut.tp) from=$&t_first to=$&t_last
-meas tran vbc_n max v(xdut.xcore.xpair.bn)-v(xdut.tn) from=$&t_first to=$&t_last
+meas tran dac_min_v min v(xdut.e) from=$&t_first to=$&t_last
+let vbc_p_t = v(xdut.xcore.xpair.bp) - v(xdut.tp)
+let vbc_n_t = v(xdut.xcore.xpair.bn) - v(xdut.tn)
+meas tran vbc_p max vbc_p_t from=$&t_first to=$&t_last
+meas tran vbc_n max vbc_n_t from=$&t_first to=$&t_last
 let vbc_max_v = vbc_p
 if vbc_n gt vbc_p
   let vbc_max_v = vbc_n
@@ -149,8 +151,8 @@ if cycle
   * largest collector-emitter voltage of every npn13G2 from the first enable
   meas tran t_on when v(en)=$&vhalf rise=1
   let vce_max_v = 0
-  let vce_pair_p = v(xdut.tp) - v(xdut.xcore.e)
-  let vce_pair_n = v(xdut.tn) - v(xdut.xcore.e)
+  let vce_pair_p = v(xdut.tp) - v(xdut.e)
+  let vce_pair_n = v(xdut.tn) - v(xdut.e)
   let vce_buf_p = v(lop) - v(xdut.xbuf.e)
   let vce_buf_n = v(lon) - v(xdut.xbuf.e)
   let vce_det = v(vdd) - v(xdut.vdet)

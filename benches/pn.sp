@@ -2,7 +2,7 @@ KOKUM pn: Leeson estimate of the phase noise at 1 MHz from the 60 GHz band
 * The estimate takes the tank's Q and Rp from .ac with the tail off, and the noise current
 * of the running core into a differential short from .noise at the tank's centre
 * frequency. ngspice has no periodic noise analysis, so this is an estimate.
-.param band=12 vtune={vdd/2} tail=8
+.param band=15 vtune={vdd/2} tail=3
 .csparam vdd_value={vdd}
 .include $ROOT/benches/kokum_fixture.sp
 

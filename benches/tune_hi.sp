@@ -14,8 +14,8 @@ rt0 t0s t0 1k
 vens ens 0 pwl(0 0 50p 0 70p {vdd})
 ren ens en 1k
 
-.options method=gear reltol=1e-4
-.tran 0.5p 3n
+.options method=trap reltol=1e-3
+.tran 0.75p 3n
 .control
 save v(xdut.tp) v(xdut.tn)
 run

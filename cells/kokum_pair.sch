@@ -10,22 +10,22 @@ C {iopin.sym} -400 -310 0 1 {name=p2 lab=TN}
 C {iopin.sym} -400 -280 0 1 {name=p3 lab=E}
 C {ipin.sym} -400 -250 0 0 {name=p4 lab=VB}
 C {iopin.sym} -400 -220 0 1 {name=p5 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} -100 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=8}
-T {Nx 8: 10 mA class-C peaks near peak fT} -100 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -100 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=6}
+T {Nx 6: class-C peaks of 5 to 10 mA, density for fT at the 60 GHz band} -100 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} -80 -30 0 1 {name=l1 lab=TP}
 C {lab_pin.sym} -120 0 0 0 {name=l2 lab=BP}
 C {lab_pin.sym} -80 30 0 1 {name=l3 lab=E}
 C {lab_pin.sym} -80 0 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=8}
+C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=6}
 C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=TN}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=BN}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=E}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -100 -200 0 0 {name=C1 model=cap_cmim w=5.0e-6 l=5.0e-6 m=1 spiceprefix=X}
-T {37 fF: about 3x Cbe, keeps 3/4 of the swing on the base} -80 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -100 -200 0 0 {name=C1 model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
+T {54 fF: against about 45 fF of base with Miller, so over half the swing reaches the base} -80 -220 0 0 0.2 0.2 {}
 C {lab_pin.sym} -100 -230 0 0 {name=l9 lab=TN}
 C {lab_pin.sym} -100 -170 0 0 {name=l10 lab=BP}
-C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=C2 model=cap_cmim w=5.0e-6 l=5.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=C2 model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -230 0 0 {name=l11 lab=TP}
 C {lab_pin.sym} 200 -170 0 0 {name=l12 lab=BN}
 C {sg13g2_pr/rhigh.sym} -100 200 0 0 {name=R1 w=0.5e-6 l=2.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}

@@ -8,31 +8,38 @@ from the schematic unless a note says otherwise.
 A transient that starts with a bank unit on stops at its first time point ("Timestep too small;
 initial timepoint"). A unit switched on during the run settles away from its DC point (bases at
 0.81 V instead of 0.93 V at tt), and its 60 GHz Q read from the transient is 4 to 8.5 against 16.3
-from `.ac`. In the whole oscillator, `method=trap` stops with the same message on a bank switch when
-the tail turns on.
+from `.ac`. The whole oscillator stopped with the same message on a bank switch a few hundred
+picoseconds into the run, and at band code 31 it did not oscillate at all.
 
-The cause is the epitaxial charge (`qco`) of the kit's VBIC model in ngspice's transient: in a
-scratch copy of the model with `qco = 0` the transient agrees with `.ac` (Q 16.2 against 16.3) and the
-first time point passes, while `.ac` and DC do not move. A device held at fixed voltages shows a
-spurious base current that grows as one over the time step and exponentially with the forward
-base-collector voltage (94 uA at 0.8 V with 0.1 ps trapezoidal steps, against 0.46 uA at DC). Less or
-more base drive, Nx = 2, faster driver edges and the solver options tried (step, method, xmu, reltol,
-abstol, chgtol) did not remove it.
+The cause is the epitaxial charge (`qco`) of the kit's VBIC model in ngspice 45's transient. A device
+held at fixed voltages shows a spurious base current that grows as one over the time step and
+exponentially with the forward base-collector voltage (94 uA at 0.8 V with 0.1 ps trapezoidal steps,
+against 0.46 uA at DC). In ngspice's VBIC load routine the `qco` charge is stamped without the
+companion term that every other charge gets. Less or more base drive, Nx = 2, faster driver edges and
+the solver options tried (step, method, xmu, reltol, abstol, chgtol) did not remove it.
 
-What is done: the kit's model is used unchanged. Benches raise the B pins 20 ps after t = 0, and every
-oscillator transient uses `method=gear` with 0.5 ps steps, which runs through and gives a unit Q of
-8.5 at tt (5.5 at slow, 13.7 at fast). Transient figures at codes with many units on are therefore
-pessimistic in tank loss, so in tail current and amplitude. The bank's Q and capacitance are judged
-from `.ac` (`ssap_q`).
+The kit sets `qco` to 1e-18 C, which is physically negligible: with `qco = 0` the unit's `.ac` Q moves
+from 16.2652 to 16.2650, its capacitance and bias point not at all, and the transient then agrees
+with `.ac` (Q 16.2 against 16.3) and starts. Every transient bench therefore sets `qco = 0` on each
+npn13G2 of the IP with `altermod` before the analysis (in `benches/kokum_fixture.sp`), and says so.
+No other model parameter is touched, and `ssap_q` judges the unit by `.ac` with the kit's model as
+it is. Benches also raise the B pins 20 ps after t = 0.
 
 ## Numerical damping of the tank
 
-Gear integration damps an LC tank. At band code 0 and tail code 0 (tt) the frequency reads 61.74 GHz
-with gear at 0.5 ps, 62.24 GHz with gear at 0.25 ps, and 62.29 GHz with trapezoidal steps of 0.5 ps;
-the amplitude reads 6% low at 0.5 ps. Trapezoidal integration fails on the bank (see above), so every
-oscillator bench uses gear at 0.5 ps and its frequencies read about 0.8% low and its amplitudes about
-6% low. The calibration loop sees the same damped tank through the detector, so it still lands on the
-code that the simulation needs.
+Gear integration damps an LC tank. At band code 0 and tail code 0 (tt, 61 pH coil) the frequency read
+61.74 GHz with gear at 0.5 ps, 62.24 GHz with gear at 0.25 ps, and 62.29 GHz with trapezoidal steps of
+0.5 ps, and the amplitude read 6% low with gear at 0.5 ps. Before the `qco` fix above, trapezoidal
+steps failed on the bank, so every oscillator bench uses gear at 0.5 ps, and its frequencies read
+about 0.8% low and its amplitudes about 6% low. The calibration loop sees the same damped tank
+through the detector, so it still lands on the code that the simulation needs.
+
+## Reset of the logic in d_cosim
+
+With RST_N released before the first falling clock edge, the logic's flops stayed unknown and no
+search ran: d_cosim passes no event for an input that starts low, so the asynchronous reset never
+fired. The calibrating benches hold RST_N low across the first falling edge, as a power-on reset
+does.
 
 ## StrongARM too slow at the slow corner
 
