@@ -21,7 +21,7 @@ renable enables enable 1k
 .csparam cycle={cycle}
 .csparam vtarget=0.5
 .options method=trap reltol=1e-3
-.tran 0.75p {17.7n+3.1n*cycle}
+.tran 0.75p {17.7n+3.6n*cycle}
 
 .control
 save v(xdut.tp) v(xdut.tn) v(en) v(done) v(over) v(cmp) v(t3) v(t2) v(t1) v(t0)
@@ -148,8 +148,7 @@ echo "det_err_mv = $&det_err_mv"
 * restart and LO drive
 if cycle
 
-  * largest collector-emitter voltage of every npn13G2 from the first enable
-  meas tran t_on when v(en)=$&vhalf rise=1
+  * largest collector-emitter voltage of every npn13G2 from the restart on the stored code
   let vce_max_v = 0
   let vce_pair_p = v(xdut.tp) - v(xdut.e)
   let vce_pair_n = v(xdut.tn) - v(xdut.e)
@@ -158,7 +157,7 @@ if cycle
   let vce_det = v(vdd) - v(xdut.vdet)
   let vce_rep = v(vdd) - v(xdut.vrep)
   foreach node vce_pair_p vce_pair_n vce_buf_p vce_buf_n vce_det vce_rep
-    meas tran vce_one max $node from=$&t_on
+    meas tran vce_one max $node from=$&t_en
     if vce_one gt vce_max_v
       let vce_max_v = vce_one
     end
@@ -195,13 +194,13 @@ if cycle
   let vce_xb1u1 = abs(v(xdut.xcore.xbank.xb1u1.a) - v(xdut.xcore.xbank.xb1u1.b))
   let vce_xb0u0 = abs(v(xdut.xcore.xbank.xb0u0.a) - v(xdut.xcore.xbank.xb0u0.b))
   foreach node vce_xb4u0 vce_xb4u1 vce_xb4u2 vce_xb4u3 vce_xb4u4 vce_xb4u5 vce_xb4u6 vce_xb4u7 vce_xb4u8 vce_xb4u9 vce_xb4u10 vce_xb4u11 vce_xb4u12 vce_xb4u13 vce_xb4u14 vce_xb4u15 vce_xb3u0 vce_xb3u1 vce_xb3u2 vce_xb3u3 vce_xb3u4 vce_xb3u5 vce_xb3u6 vce_xb3u7 vce_xb2u0 vce_xb2u1 vce_xb2u2 vce_xb2u3 vce_xb1u0 vce_xb1u1 vce_xb0u0
-    meas tran vce_one max $node from=$&t_on
+    meas tran vce_one max $node from=$&t_en
     if vce_one gt vce_max_v
       let vce_max_v = vce_one
     end
   end
   foreach node xdut.xcore.xbank.xb4u0.a xdut.xcore.xbank.xb4u0.b xdut.xcore.xbank.xb4u1.a xdut.xcore.xbank.xb4u1.b xdut.xcore.xbank.xb4u2.a xdut.xcore.xbank.xb4u2.b xdut.xcore.xbank.xb4u3.a xdut.xcore.xbank.xb4u3.b xdut.xcore.xbank.xb4u4.a xdut.xcore.xbank.xb4u4.b xdut.xcore.xbank.xb4u5.a xdut.xcore.xbank.xb4u5.b xdut.xcore.xbank.xb4u6.a xdut.xcore.xbank.xb4u6.b xdut.xcore.xbank.xb4u7.a xdut.xcore.xbank.xb4u7.b xdut.xcore.xbank.xb4u8.a xdut.xcore.xbank.xb4u8.b xdut.xcore.xbank.xb4u9.a xdut.xcore.xbank.xb4u9.b xdut.xcore.xbank.xb4u10.a xdut.xcore.xbank.xb4u10.b xdut.xcore.xbank.xb4u11.a xdut.xcore.xbank.xb4u11.b xdut.xcore.xbank.xb4u12.a xdut.xcore.xbank.xb4u12.b xdut.xcore.xbank.xb4u13.a xdut.xcore.xbank.xb4u13.b xdut.xcore.xbank.xb4u14.a xdut.xcore.xbank.xb4u14.b xdut.xcore.xbank.xb4u15.a xdut.xcore.xbank.xb4u15.b xdut.xcore.xbank.xb3u0.a xdut.xcore.xbank.xb3u0.b xdut.xcore.xbank.xb3u1.a xdut.xcore.xbank.xb3u1.b xdut.xcore.xbank.xb3u2.a xdut.xcore.xbank.xb3u2.b xdut.xcore.xbank.xb3u3.a xdut.xcore.xbank.xb3u3.b xdut.xcore.xbank.xb3u4.a xdut.xcore.xbank.xb3u4.b xdut.xcore.xbank.xb3u5.a xdut.xcore.xbank.xb3u5.b xdut.xcore.xbank.xb3u6.a xdut.xcore.xbank.xb3u6.b xdut.xcore.xbank.xb3u7.a xdut.xcore.xbank.xb3u7.b xdut.xcore.xbank.xb2u0.a xdut.xcore.xbank.xb2u0.b xdut.xcore.xbank.xb2u1.a xdut.xcore.xbank.xb2u1.b xdut.xcore.xbank.xb2u2.a xdut.xcore.xbank.xb2u2.b xdut.xcore.xbank.xb2u3.a xdut.xcore.xbank.xb2u3.b xdut.xcore.xbank.xb1u0.a xdut.xcore.xbank.xb1u0.b xdut.xcore.xbank.xb1u1.a xdut.xcore.xbank.xb1u1.b xdut.xcore.xbank.xb0u0.a xdut.xcore.xbank.xb0u0.b
-    meas tran vce_one max v($node) from=$&t_on
+    meas tran vce_one max v($node) from=$&t_en
     if vce_one gt vce_max_v
       let vce_max_v = vce_one
     end
@@ -218,5 +217,5 @@ if cycle
   echo "startup_ns = $&startup_ns"
   echo "buf_vpp_mv = $&buf_vpp_mv"
 end
-rusage totaltime
+rusage time
 .endc

@@ -19,6 +19,9 @@ rt0 t0s t0 1k
 vens ens 0 0
 ren ens en 1k
 
+* a teraohm on every node lets the DC solution with many saturated bank switches converge
+.options rshunt=1e12
+
 * tank probe: a test current for .ac and a noiseless differential short for .noise
 itest xdut.tp xdut.tn dc 0 ac 1
 rshort xdut.tp xdut.tn 1e12 noisy=0

@@ -34,6 +34,6 @@ if amp_v gt 0.1
 else
   echo "no oscillation: amplitude $&amp_v V"
 end
-rusage totaltime
+rusage time
 .endc
 .end

@@ -25,14 +25,25 @@ npn13G2 of the IP with `altermod` before the analysis (in `benches/kokum_fixture
 No other model parameter is touched, and `ssap_q` judges the unit by `.ac` with the kit's model as
 it is. Benches also raise the B pins 20 ps after t = 0.
 
-## Numerical damping of the tank
+## Numerical damping and run time
 
-Gear integration damps an LC tank. At band code 0 and tail code 0 (tt, 61 pH coil) the frequency read
-61.74 GHz with gear at 0.5 ps, 62.24 GHz with gear at 0.25 ps, and 62.29 GHz with trapezoidal steps of
-0.5 ps, and the amplitude read 6% low with gear at 0.5 ps. Before the `qco` fix above, trapezoidal
-steps failed on the bank, so every oscillator bench uses gear at 0.5 ps, and its frequencies read
-about 0.8% low and its amplitudes about 6% low. The calibration loop sees the same damped tank
-through the detector, so it still lands on the code that the simulation needs.
+Gear integration damps an LC tank. At band code 0 and tail code 0 (tt, -20 C, 51 pH coil) the
+frequency read 68.80 GHz and the amplitude 0.649 V with gear at 0.5 ps, against 69.37 GHz and 0.680 V
+with trapezoidal steps of 0.5 ps. Once the `qco` fix above let trapezoidal steps run through the
+bank, the oscillator benches use `method=trap` with `reltol=1e-3` and a 0.75 ps step: 69.08 GHz and
+0.678 V, 0.4% and 0.3% from the 0.5 ps figures, in 83 CPU seconds against 109 for 3 ns. Frequencies
+from the oscillator benches therefore read about 0.4% low. The calibrating runs took 17.5 CPU minutes
+with gear, 0.5 ps steps and `reltol=1e-4`, past the 12 minutes allowed for one run.
+
+## Start-up at 85 C
+
+With a Nx 8 pair on 37 fF coupling capacitors and VB at 0.97 V, the oscillator at tail code 0 and band
+code 0 started at -20 C but sat at 10 mV at 85 C, and band code 31 at tail code 15 did the same. The
+pair's gm falls by 30% from -20 to 85 C at a fixed current, and only about 40% of the tank swing
+reached the bases against their 50 fF of junction and Miller capacitance. The emitter node also sat
+at 0.12 to 0.15 V, so the DAC gave 4.3 mA instead of 5.4 mA at tail code 15. The pair is now Nx 6 on
+54 fF coupling capacitors, and VB is 60 mV higher (210 mV of rppd over the diode in the bench
+generator). Both ends now start at both temperature ends at tt.
 
 ## Reset of the logic in d_cosim
 
@@ -89,3 +100,20 @@ directions.
 
 Icarus' `$isunknown` returned 1 on a concatenation of known bits, which failed the reset case of the
 logic's testbench. The testbench compares an XOR reduction with `1'bx` instead.
+
+## First trial read on the start-up overshoot
+
+At slow, band code 31 (`cal_lo`), the search returned tail code 7, its confirmation read 0, and the
+tank settled at 0.393 V, 21% below target. The first trial (0111) is strobed two cycles after the
+oscillator is enabled, while the detector still holds the peak of the start-up overshoot, because its
+100 uA sink lets the 0.5 pF hold fall by only 0.2 V/ns. That trial read 1, and every later trial
+read 0. The fix is a longer first trial, or a faster droop of the hold during start-up. It is not
+made yet and stays on the open list.
+
+## Least tail current at the fast corner
+
+At fast (85 C), band code 0 at tail code 0 swings 0.80 V, and both band code 0 and the 60 GHz band
+calibrate to tail code 0 with `over` set (48.5% and 6.8% high). The bank's on-state Q and the pair's
+gain are both highest there, so the needed current spreads by more than the DAC's fixed 27:12. The
+unit current, the fixed segment or a corner-tracking reference must change, and the amplitude row of
+the model will judge it. It stays on the open list.
