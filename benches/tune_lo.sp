@@ -1,39 +1,4 @@
 KOKUM tune_lo: band code 31, VTUNE at the high-capacitance end, tail code 15
-.param band=31 vtune={vdd}
-.include $ROOT/benches/kokum_fixture.sp
-
-* tail code 15 and enable
-vt3 t3s 0 {vdd}
-rt3 t3s t3 1k
-vt2 t2s 0 {vdd}
-rt2 t2s t2 1k
-vt1 t1s 0 {vdd}
-rt1 t1s t1 1k
-vt0 t0s 0 {vdd}
-rt0 t0s t0 1k
-vens ens 0 pwl(0 0 50p 0 70p {vdd})
-ren ens en 1k
-
-.options method=trap reltol=1e-3
-.tran 0.75p 3n
-.control
-save v(xdut.tp) v(xdut.tn)
-run
-let vd = v(xdut.tp) - v(xdut.tn)
-meas tran t_first when vd=0 rise=1 td=2.4n
-meas tran t_last when vd=0 rise=21 td=2.4n
-meas tran vd_max max vd from=$&t_first to=$&t_last
-meas tran vd_min min vd from=$&t_first to=$&t_last
-let amp_v = (vd_max - vd_min) / 2
-let f_ghz = 20 / (t_last - t_first) / 1e9
-echo "amp_v = $&amp_v"
-
-* a tank that only rings on its noise gives no frequency
-if amp_v gt 0.1
-  echo "f_ghz = $&f_ghz"
-else
-  echo "no oscillation: amplitude $&amp_v V"
-end
-rusage time
-.endc
+.param band=31 vtune={vdd} tail=15
+.include $ROOT/benches/kokum_tune_run.sp
 .end
