@@ -11,6 +11,7 @@ NETLISTS := $(patsubst %,build/netlist/%.spice,kokum_core kokum_det kokum_cmp ko
 
 .PHONY: all netlists rtl tools clean
 .DELETE_ON_ERROR:
+.SECONDARY:
 
 all: tools netlists rtl
 
