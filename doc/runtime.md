@@ -1,22 +1,20 @@
 # Run times
 
-Each figure is the user CPU time of one `signoff sim signoff/kokum.toml BENCH --corner tt` on
-2026-12-20, on the 8-core machine while three to six other single-threaded runs shared it, so they
-are upper figures. ngspice runs single-threaded, and every run prints its own analysis time
-(`rusage time`) at the end of its log.
+Each figure is the analysis time that ngspice printed (`rusage time`) at the end of one run of the
+clean-clone `.ci/run` on 2026-12-20, on the 8-core machine while up to eight single-threaded runs
+shared it. ngspice runs single-threaded, so the analysis time is close to its CPU time.
 
-| Bench | Simulated time | CPU time at tt | Note |
-|---|---|---|---|
-| tune_hi | 3 ns, one run at each temperature end | 1.5 min a run | |
-| tune_lo | 3 ns, one run at each temperature end | 1.6 min a run | |
-| osc | 17.7 ns | 6.3 min | |
-| cal_hi | 21.3 ns | 17.9 min | misses the 12-minute limit for one run |
-| cal_lo | 21.3 ns | 7.1 min | measured before the run was lengthened by 0.5 ns |
-| ssap_q | `.ac` | 3 s | |
-| cmp_alt | 10 cycles | 10 s | |
-| pn | `.ac` and one `.noise` point | under 1 min | |
-| bank_dc | two operating points | under 10 s | not judged by a row |
+| Bench | Simulated time | tt | slow | fast | Note |
+|---|---|---|---|---|---|
+| tune_hi, -20 / 85 C | 3 ns | 1.7 / 1.5 min | 1.4 / 1.2 min | 2.0 / 1.5 min | |
+| tune_lo, -20 / 85 C | 3 ns | 1.8 / 1.4 min | 1.5 / 1.2 min | 2.1 / 1.8 min | |
+| osc | 17.7 ns | 7.9 min | 8.9 min | 11.2 min | |
+| cal_hi | 21.3 ns | 20.8 min | 11.3 min | 11.0 min | tt misses the 12-minute limit for one run |
+| cal_lo | 21.3 ns | 9.4 min | 9.8 min | 9.0 min | |
+| ssap_q | `.ac` | 3 s | 3 s | 3 s | from `signoff sim` |
+| cmp_alt | 10 cycles | 10 s | 10 s | 10 s | from `signoff sim` |
+| pn | `.ac` and one `.noise` point | under 1 min | | | from `signoff sim` |
 
-The calibrating runs at slow and fast took 10 to 13 CPU minutes each under the same load. `signoff
-run` runs 30 simulations side by side, so its wall time is set by the slowest calibrating run and
-the number of cores. The wall time of the last CI run is given in the README.
+The whole `.ci/run` took 1420 s (24 minutes) of wall time, of which `signoff run` took 1412 s. Its
+wall time is set by the slowest calibrating run, cal_hi at tt, where band code 0 runs at 68.7 GHz
+with `over` set.
