@@ -11,30 +11,19 @@ cdec vdd 0 1n
 rtp vdd tp 1
 rtn vdd tn 1
 
-* band code through the pins' source resistance
-.param b4={floor(band/16)} b3={floor(band/8)-2*floor(band/16)} b2={floor(band/4)-2*floor(band/8)}
-.param b1={floor(band/2)-2*floor(band/4)} b0={band-2*floor(band/2)}
-vb4 b4s 0 {vdd*b4}
-vb3 b3s 0 {vdd*b3}
-vb2 b2s 0 {vdd*b2}
-vb1 b1s 0 {vdd*b1}
-vb0 b0s 0 {vdd*b0}
-rb4 b4s b4 1k
-rb3 b3s b3 1k
-rb2 b2s b2 1k
-rb1 b1s b1 1k
-rb0 b0s b0 1k
+* band code
+.include $ROOT/benches/kokum_band.sp
 xbank tp tn b4 b3 b2 b1 b0 vdd 0 kokum_bank
 
 .control
 op
 let bank_ma = -1000 * i(vsup)
 echo "bank_ma = $&bank_ma"
-alter vb4 dc = $&vdd_value
-alter vb3 dc = $&vdd_value
-alter vb2 dc = $&vdd_value
-alter vb1 dc = $&vdd_value
-alter vb0 dc = $&vdd_value
+alter vb4s dc = $&vdd_value
+alter vb3s dc = $&vdd_value
+alter vb2s dc = $&vdd_value
+alter vb1s dc = $&vdd_value
+alter vb0s dc = $&vdd_value
 op
 let bank31_ma = -1000 * i(vsup)
 echo "bank31_ma = $&bank31_ma"

@@ -125,9 +125,9 @@ let vox_max_v = vox_pmax
 if vox_nmax gt vox_pmax
   let vox_max_v = vox_nmax
 end
-meas tran det_minus_rep find v(xdut.vdet) at=$&t_last
+meas tran det_v find v(xdut.vdet) at=$&t_last
 meas tran rep_v find v(xdut.vrep) at=$&t_last
-let det_err_mv = 1000 * (det_minus_rep - rep_v)
+let det_err_mv = 1000 * (det_v - rep_v)
 
 echo "f_ghz = $&f_ghz"
 echo "amp_v = $&amp"
