@@ -9,11 +9,14 @@ LEAVES := kokum_pair kokum_ssap kokum_var kokum_dac kokum_det kokum_cmp kokum_bu
 CORE_PARTS := $(patsubst %,build/cells/%.spice,kokum_pair kokum_ssap kokum_var kokum_dac) spice/kokum_bank.sp spice/kokum_core.sp
 NETLISTS := $(patsubst %,build/netlist/%.spice,kokum_core kokum_det kokum_cmp kokum_buf)
 
-.PHONY: all netlists rtl tools clean
+BENCH_NETLISTS := benches/kokum_fixture.sp $(NETLISTS)
+NPN_LISTS := $(patsubst %,build/bench/npn_%.sp,setup saves stress)
+
+.PHONY: all netlists rtl tools clean npn-lists
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: tools netlists rtl
+all: tools netlists rtl npn-lists
 
 # Check tools and kit
 tools:
@@ -40,6 +43,13 @@ build/netlist/kokum_core.spice: $(CORE_PARTS)
 build/netlist/%.spice: build/cells/%.spice
 	@mkdir -p $(@D)
 	cp $< $@
+
+# List every npn13G2 of the simulated netlist for the transient benches
+npn-lists: $(NPN_LISTS)
+
+build/bench/npn_%.sp: benches/npn_list.tcl $(BENCH_NETLISTS) spice/kokum.sp
+	@mkdir -p $(@D)
+	tclsh benches/npn_list.tcl $* $(BENCH_NETLISTS) > $@
 
 rtl: build/rtl/kokum_cal.vvp
 

@@ -15,9 +15,9 @@ cdec vdd 0 1n
 iref vdd iref 50u
 riref vdd iref 1meg
 
-* VB generator: a diode-connected npn13G2 at the pair's current density plus 210 mV of rppd
+* VB generator: a diode-connected npn13G2 at the pair's current density plus 270 mV of rppd, which keeps 0.15 V on E at slow, 85 C and the top of the DAC range
 ivb vdd vbg 250u
-xrvb vbg vbq 0 rppd w=1e-6 l=3.1e-6 m=1 b=0
+xrvb vbg vbq 0 rppd w=1e-6 l=4.0e-6 m=1 b=0
 xqvb vbq vbq 0 0 npn13G2 Nx=1
 rvb vbg vb 1k
 cvb vb 0 10p
@@ -49,138 +49,8 @@ inoise xdut.tp xdut.tn dc 0 trrandom(2 5p 0 3u 0)
 * ngspice 45 leaves the companion term out of the VBIC epitaxial charge, which puts a false
 * base current of up to hundreds of uA on a saturated npn13G2 in a transient and stops the
 * run. The kit sets qco to 1e-18 C, so zero changes no DC or AC figure: apply it to every
-* npn13G2 of the IP before any analysis.
+* npn13G2 of the simulated netlist before any analysis. The list is generated at build time
+* and checked against the run's netlist after the run.
 .control
-altermod xdut.xcore.xpair.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xpair.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u0.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u0.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u0.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u0.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u1.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u1.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u1.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u1.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u2.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u2.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u2.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u2.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u3.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u3.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u3.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u3.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u4.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u4.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u4.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u4.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u5.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u5.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u5.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u5.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u6.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u6.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u6.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u6.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u7.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u7.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u7.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u7.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u8.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u8.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u8.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u8.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u9.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u9.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u9.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u9.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u10.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u10.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u10.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u10.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u11.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u11.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u11.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u11.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u12.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u12.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u12.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u12.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u13.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u13.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u13.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u13.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u14.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u14.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u14.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u14.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u15.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u15.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u15.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb4u15.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u0.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u0.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u0.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u0.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u1.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u1.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u1.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u1.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u2.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u2.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u2.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u2.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u3.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u3.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u3.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u3.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u4.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u4.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u4.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u4.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u5.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u5.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u5.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u5.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u6.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u6.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u6.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u6.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u7.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u7.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u7.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb3u7.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb2u0.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb2u0.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb2u0.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb2u0.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb2u1.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb2u1.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb2u1.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb2u1.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb2u2.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb2u2.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb2u2.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb2u2.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb2u3.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb2u3.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb2u3.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb2u3.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb1u0.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb1u0.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb1u0.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb1u0.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb1u1.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb1u1.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb1u1.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb1u1.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb0u0.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb0u0.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb0u0.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xcore.xbank.xb0u0.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xdet.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xdet.xq2:npn13g2_nx_vbic qco=0
-altermod xdut.xdet.xq3:npn13g2_nx_vbic qco=0
-altermod xdut.xdet.xq4:npn13g2_nx_vbic qco=0
-altermod xdut.xbuf.xq1:npn13g2_nx_vbic qco=0
-altermod xdut.xbuf.xq2:npn13g2_nx_vbic qco=0
+.include $ROOT/build/bench/npn_setup.sp
 .endc

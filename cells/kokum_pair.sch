@@ -21,11 +21,11 @@ C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=TN}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=BN}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=E}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -100 -200 0 0 {name=C1 model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
-T {54 fF: against about 45 fF of base with Miller, so over half the swing reaches the base} -80 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -100 -200 0 0 {name=C1 model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
+T {96 fF: against about 45 fF of base with Miller, so two thirds of the swing reach the base, which holds the start-up current low at slow and 85 C} -80 -220 0 0 0.2 0.2 {}
 C {lab_pin.sym} -100 -230 0 0 {name=l9 lab=TN}
 C {lab_pin.sym} -100 -170 0 0 {name=l10 lab=BP}
-C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=C2 model=cap_cmim w=6.0e-6 l=6.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=C2 model=cap_cmim w=8.0e-6 l=8.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -230 0 0 {name=l11 lab=TP}
 C {lab_pin.sym} 200 -170 0 0 {name=l12 lab=BN}
 C {sg13g2_pr/rhigh.sym} -100 200 0 0 {name=R1 w=0.5e-6 l=2.0e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}

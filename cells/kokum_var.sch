@@ -10,20 +10,20 @@ C {iopin.sym} -400 -310 0 1 {name=p2 lab=TN}
 C {ipin.sym} -400 -280 0 0 {name=p3 lab=VTUNE}
 C {iopin.sym} -400 -250 0 1 {name=p4 lab=VDD}
 C {iopin.sym} -400 -220 0 1 {name=p5 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} -100 -200 0 0 {name=C1 model=cap_cmim w=5.0e-6 l=5.0e-6 m=1 spiceprefix=X}
-T {38 fF: large against the gate, so most of the swing reaches it} -80 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -100 -200 0 0 {name=C1 model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
+T {63 fF: large against the gate, so most of the swing reaches it} -80 -220 0 0 0.2 0.2 {}
 C {lab_pin.sym} -100 -230 0 0 {name=l1 lab=TP}
 C {lab_pin.sym} -100 -170 0 0 {name=l2 lab=GP}
-C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=C2 model=cap_cmim w=5.0e-6 l=5.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -200 0 0 {name=C2 model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -230 0 0 {name=l3 lab=TN}
 C {lab_pin.sym} 200 -170 0 0 {name=l4 lab=GN}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 0 0 0 {name=M1 l=0.5u w=2.9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {2.9/0.5 um: 4.5 to 12 fF a side through C1; n-well on VDD keeps S/D reverse biased} -100 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 0 0 0 {name=M1 l=0.5u w=5.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {5.2/0.5 um: about 9 fF of swing a side through C1, for 300 MHz of overlap at the bottom band; n-well on VDD keeps S/D reverse biased} -100 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} -80 -30 0 1 {name=l5 lab=VTUNE}
 C {lab_pin.sym} -120 0 0 0 {name=l6 lab=GP}
 C {lab_pin.sym} -80 30 0 1 {name=l7 lab=VTUNE}
 C {lab_pin.sym} -80 0 0 1 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M2 l=0.5u w=2.9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M2 l=0.5u w=5.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=VTUNE}
 C {lab_pin.sym} 180 0 0 0 {name=l10 lab=GN}
 C {lab_pin.sym} 220 30 0 1 {name=l11 lab=VTUNE}

@@ -16,9 +16,12 @@ module kokum_cal (
     output logic       over
 );
 
-  // Falling edges from a code change to its cmp sample
-  localparam logic [1:0] StartupWait = 2'd3;
-  localparam logic [1:0] TrialWait   = 2'd2;
+  // Falling edges from a code change to its cmp sample. A code leaves up to 1 ns after its
+  // falling edge, the next strobe judges it 0.5 ns later, and its decision is captured on the
+  // rising edge after that, so a trial takes three cycles. The first trial also waits for the
+  // tank and the detector to settle from start-up.
+  localparam logic [2:0] StartupWait = 3'd6;
+  localparam logic [2:0] TrialWait   = 3'd3;
 
   typedef enum logic [1:0] {
     Idle,
@@ -32,7 +35,8 @@ module kokum_cal (
 
   phase_t     phase;
   logic [1:0] bit_index;
-  logic [1:0] wait_count;
+  logic [2:0] wait_count;
+  logic       cmp_held;
   logic [3:0] result;
 
   logic [4:0] stored_band;
@@ -51,8 +55,9 @@ module kokum_cal (
   logic       sample_now;
   logic [3:0] kept;
 
-  // Every flop runs on the falling edge, half a cycle after the comparator
-  // strobes, so cmp is steady when it is sampled.
+  // Every flop but the cmp capture runs on the falling edge. The comparator's latch holds
+  // each decision until the next strobe has decided, so the rising edge after a strobe
+  // captures that strobe's decision with most of a cycle of setup.
 
   // Release reset on a falling edge
   always_ff @(negedge clk or negedge rst_n) begin
@@ -75,8 +80,14 @@ module kokum_cal (
                       || (!busy && start_rise)
                       || (!busy && enable_rise && !stored_hit);
 
-  assign sample_now = busy && (wait_count == 2'd1);
-  assign kept       = cmp ? tail : result;
+  assign sample_now = busy && (wait_count == 3'd1);
+  assign kept       = cmp_held ? tail : result;
+
+  // Capture the decision of the previous strobe
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) cmp_held <= 1'b0;
+    else cmp_held <= cmp;
+  end
 
   // Track inputs
   always_ff @(negedge clk or negedge reset_n) begin
@@ -96,7 +107,7 @@ module kokum_cal (
     if (!reset_n) begin
       phase        <= Idle;
       bit_index    <= 2'd0;
-      wait_count   <= 2'd0;
+      wait_count   <= 3'd0;
       result       <= 4'd0;
       stored_band  <= 5'd0;
       stored_valid <= 1'b0;
@@ -117,7 +128,7 @@ module kokum_cal (
       short        <= 1'b0;
       over         <= 1'b0;
     end else if (busy && !sample_now) begin
-      wait_count <= wait_count - 2'd1;
+      wait_count <= wait_count - 3'd1;
     end else if (busy) begin
       wait_count <= TrialWait;
       case (phase)
@@ -135,7 +146,7 @@ module kokum_cal (
 
         // Confirm the found code and flag either end
         CheckFound: begin
-          if (result == 4'd15 && !cmp) short <= 1'b1;
+          if (result == 4'd15 && !cmp_held) short <= 1'b1;
           if (result == 4'd0) begin
             phase        <= Idle;
             stored_band  <= band;

@@ -10,12 +10,13 @@ ain [%vd(CLK VSS) %vd(RST_N VSS) %vd(START VSS) %vd(ENABLE VSS)
 .model cal_sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
 * Run the RTL in Icarus
-* Every output leaves 0.48 ns after the clock's falling edge, which with the 20 ps
-* edge and the pin's RC puts the slow-corner 0.5 ns of routed logic on every pin.
+* Every output leaves 0.98 ns after the clock's falling edge, which with the 20 ps edge
+* puts the routed logic's delay budget of 1.0 ns on every pin. The flow holds the logic
+* to the same budget.
 alogic [clk_d rst_n_d start_d enable_d band4_d band3_d band2_d band1_d band0_d cmp_d]
 + [osc_en_d t3_d t2_d t1_d t0_d done_d short_d over_d] cal_rtl
 .model cal_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kokum_cal.vvp"]
-+ delay=0.48n
++ delay=0.98n
 
 * Drive the outputs
 aout [osc_en_d t3_d t2_d t1_d t0_d done_d short_d over_d]

@@ -7,10 +7,15 @@ module kokum_cal_tb;
   localparam int Period = 1000;
   localparam int Never = 16;
 
-  // The slow-corner clock tree and output buffer delay the codes past the
-  // next rising edge, so a strobe taken there would judge the previous code.
-  localparam int OutputDelay = 550;
-  localparam int StartupTime = 1500;
+  // Routed outputs leave up to 1 ns after the falling edge, and the comparator's latch
+  // follows a strobe by up to 0.4 ns. The detector holds the start-up overshoot for a while,
+  // so the comparator reads 1 then whatever the code.
+  localparam int OutputDelay = 1000;
+  localparam int DecisionTime = 400;
+  localparam int OvershootTime = 2500;
+  localparam int FirstWait = 6;
+  localparam int TrialWait = 3;
+  localparam int Cycles = FirstWait + 5 * TrialWait + 1;
 
   logic       clk = 1'b0;
   logic       rst_n;
@@ -32,7 +37,7 @@ module kokum_cal_tb;
   int         passed = 0;
   int         failed = 0;
 
-  logic [3:0] expect_code[0:13];
+  logic [3:0] expect_code[0:Cycles-1];
   int         expect_done;
   logic [3:0] expect_final;
   logic       expect_short;
@@ -49,8 +54,8 @@ module kokum_cal_tb;
 
   // Strobe the behavioural comparator
   always @(posedge clk)
-    cmp <= (osc_seen === 1'b1) && ($time - osc_on_time >= StartupTime)
-        && (int'(tail_seen) >= threshold);
+    cmp <= #DecisionTime (osc_seen === 1'b1)
+        && (($time - osc_on_time < OvershootTime) || (int'(tail_seen) >= threshold));
 
   task automatic report(input string name, input bit ok, input string detail);
     if (ok) begin
@@ -83,23 +88,28 @@ module kokum_cal_tb;
     cycle  = 0;
     for (int b = 3; b >= 0; b--) begin
       trial = result & ~(4'b0001 << b);
-      repeat ((b == 3) ? 3 : 2) begin
+      repeat ((b == 3) ? FirstWait : TrialWait) begin
         expect_code[cycle] = trial;
         cycle++;
       end
       if (int'(trial) >= level) result = trial;
     end
 
-    expect_code[9]  = result;
-    expect_code[10] = result;
-    if (result == 4'd0) begin
-      expect_done = 11;
-      for (int c = 11; c <= 13; c++) expect_code[c] = result;
-    end else begin
-      expect_done = 13;
-      expect_code[11] = result - 4'd1;
-      expect_code[12] = result - 4'd1;
-      expect_code[13] = result;
+    repeat (TrialWait) begin
+      expect_code[cycle] = result;
+      cycle++;
+    end
+    expect_done = cycle;
+    if (result != 4'd0) begin
+      repeat (TrialWait) begin
+        expect_code[cycle] = result - 4'd1;
+        cycle++;
+      end
+      expect_done = cycle;
+    end
+    while (cycle < Cycles) begin
+      expect_code[cycle] = result;
+      cycle++;
     end
     expect_final = result;
     expect_short = (result == 4'd15) && (level > 15);
@@ -114,7 +124,7 @@ module kokum_cal_tb;
     plan_search(level);
     ok = 1'b1;
     detail = "";
-    for (int c = 0; c <= 13; c++) begin
+    for (int c = 0; c < Cycles; c++) begin
       @(negedge clk);
       #1;
       if (ok && tail !== expect_code[c]) begin
@@ -207,12 +217,20 @@ module kokum_cal_tb;
     @(negedge clk);
     #1;
     ok = ok && (osc_en === 1'b1) && (tail === 4'd3);
-    repeat (13) begin
+    repeat (Cycles) begin
       @(negedge clk);
       #1;
       ok = ok && (osc_en === 1'b1) && (tail === 4'd3) && (done === 1'b1);
     end
     report("enable_cycle_stored", ok, "tail moved or osc_en late");
+
+    // Judge the first trial only after the start-up overshoot
+    next_rise();
+    enable = 1'b0;
+    repeat (2) next_rise();
+    threshold = 12;
+    pulse_start();
+    check_search("first_trial_after_overshoot", 12, 1'b0);
 
     // Change band while disabled
     next_rise();
