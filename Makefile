@@ -71,6 +71,7 @@ main: all
 test-own: all
 	tclsh tests/rtl/run.tcl
 	tclsh tests/leeson/run.tcl
+	tclsh tests/npn/run.tcl
 
 # Sign off every configuration, then list what is still open
 signoff-run: all
