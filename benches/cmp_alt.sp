@@ -36,11 +36,35 @@ ccmp cmp 0 3f
 * Start the latch at CMP = 0, so the first strobe (+5 mV) must flip it
 .ic v(xdut.q)=0 v(xdut.qb)={vdd}
 
-.save v(clk) v(cmp) v(vdd)
+.save v(clk) v(cmp) v(vdd) v(xdut.op) v(xdut.on)
 
 .control
 set noaskquit
 tran 1p 11n
+
+* Time each decision from CLK's midpoint at the pin to the StrongARM's outputs
+* splitting by half the supply
+let vmid = v(vdd)[0] / 2
+let split = abs(v(xdut.op) - v(xdut.on))
+let t_dec_ps = 0
+let k = 1
+while k <= 10
+  let t_strobe = 0
+  let t_split = 0
+  meas tran t_strobe when v(clk)=$&vmid rise=$&k
+  meas tran t_split when split=$&vmid rise=1 td=$&t_strobe
+  if t_strobe le 0 or t_split le t_strobe
+    echo "cmp_alt: no decision found at strobe $&k"
+    quit 1
+  end
+  let t_this = (t_split - t_strobe) * 1e12
+  echo "bench: strobe $&k decided in $&t_this ps"
+  if t_this gt t_dec_ps
+    let t_dec_ps = t_this
+  end
+  let k = k + 1
+end
+set t_dec = "$&t_dec_ps"
 
 * Read CMP on each falling edge after a strobe
 linearize v(cmp) v(vdd)
@@ -67,5 +91,6 @@ if off_rail gt 0
   quit 1
 end
 echo "errors = $&errors"
+echo "t_dec_ps = $t_dec"
 .endc
 .end
