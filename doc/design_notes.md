@@ -57,10 +57,28 @@ does.
 A PMOS-input StrongARM (outputs reset low, NOR latch) read 0 on every decision at slow (ss, 1.14 V,
 -20 C) with 0.50 to 0.55 V inputs, because three stacked PMOS devices had too little gate drive to
 regenerate. An NMOS-input StrongARM with a level-shifted second pair decided correctly but took 600 to
-700 ps at slow, past the 0.5 ns between the strobe and the logic's sampling edge. The comparator is
-therefore a double-tail latch whose decisions reset low into an SR latch (0.37 to 0.46 ns at slow,
-no error in `cmp_alt` at tt, slow and fast). This is a departure from the specification's StrongARM
-and stays on the open list.
+700 ps at slow, past the 0.5 ns between the strobe and the logic's sampling edge. The first design
+therefore used a double-tail latch.
+
+The comparator is now a StrongARM again, with an NMOS pair behind two PMOS source followers that share
+the same shift. Several attempts at slow with +-5 mV at 0.55 V showed where the time goes:
+
+| Attempt at slow | Result |
+|---|---|
+| PMOS pair of 16 um, outputs reset low, NOR latch | outputs never split by half the supply within the 0.5 ns phase |
+| the same with the pair's and latch PMOS wells on their sources, latch PMOS 6 um | outputs rise to 0.55 V together and stall |
+| NMOS pair behind followers loaded by 0.5 um by 4 um PMOS devices | the pair's turn-on pulls the shifted inputs from 1.01 V to 0.49 V, and the outputs split after about 480 ps |
+| followers on 7 kOhm rppd loads with 150 fF MIM decoupling | 330 to 350 ps, but the shifted difference settles too slowly for alternating inputs |
+| NMOS pair of the same size as dummies, source and drain on the clock, on each shifted input | the kick is cancelled, but the clock buffer carries the load and reset no longer completes |
+| followers without decoupling, two-stage clock buffer, wide latch | 455 ps, 0.33 mA |
+
+Two effects dominate. The pair's channel charge, drawn from the follower outputs when the tail turns
+on, moves the shifted inputs by up to 0.5 V, which only a large capacitance or dummy devices in
+antiphase absorb. At slow, both latch inverters cross near 0.55 V, where the NMOS and PMOS are barely
+above threshold, so regeneration runs with a time constant of about 55 ps. The followers also keep only
+0.6 of the input difference, because a 7 kOhm load has little headroom against their one Vgs of
+shift. At slow the decision takes 455 ps at -20 C and 408 ps at 85 C, and CMP settles after the
+falling edge at which `cmp_alt` reads it. This stays on the open list.
 
 ## Detector sink gated in its source
 
