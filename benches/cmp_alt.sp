@@ -66,13 +66,13 @@ while k <= 10
 end
 set t_dec = "$&t_dec_ps"
 
-* Read CMP on each falling edge after a strobe
+* Read CMP just before the rising edge after each strobe, where the logic captures it
 linearize v(cmp) v(vdd)
 let errors = 0
 let off_rail = 0
 let k = 1
 while k <= 10
-  let index = 1500 + (k - 1) * 1000
+  let index = 1950 + (k - 1) * 1000
   let level = v(cmp)[index] / v(vdd)[index]
   let dec = level gt 0.5
   if level gt 0.1 and level lt 0.9
