@@ -51,6 +51,23 @@ build/rtl/kokum_cal.vvp: rtl/kokum_cal.sv | tools
 clean:
 	rm -rf build
 
+# Draw the core
+MAGICRC := $(PDK_ROOT)/$(KIT)/libs.tech/magic/$(KIT).magicrc
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(KIT)/libs.tech/klayout klayout -zz
+
+.PHONY: layout layout-png
+
+layout: build/gds/kokum_core.gds build/layout/kokum_wiring.sp
+
+build/layout/kokum_devices.gds: layout/devices.py layout/kokum_core.tcl
+	@mkdir -p $(@D)
+	$(KLAYOUT) -rd output=$@ -r layout/devices.py
+
+build/gds/kokum_core.gds build/layout/kokum_wiring.sp &: layout/kokum_core.tcl build/layout/kokum_devices.gds build/netlist/kokum_core.spice
+	@mkdir -p build/gds build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kokum_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	@grep '^layout:' build/layout/magic.log
+
 .PHONY: main test test-own signoff-run
 
 # Run the whole oscillator at typical
