@@ -5,6 +5,10 @@ set device(ssap_npn)   {npn13G2 Nx 1}
 set device(ssap_cap)   {cmim w 2.3u l 2.3u}
 set device(ssap_rbase) {rhigh w 1u l 1.9u}
 set device(ssap_rbias) {rhigh w 0.5u l 10u}
+set device(drive_p_in)  {pmos w 2u l 0.13u ng 1}
+set device(drive_n_in)  {nmos w 1u l 0.13u ng 1}
+set device(drive_p_out) {pmos w 8u l 0.13u ng 4}
+set device(drive_n_out) {nmos w 2u l 0.13u ng 1}
 
 # Bank unit floorplan, in um
 set unit(pitch)   7.11
@@ -12,6 +16,15 @@ set unit(npn_x)   {-10.05 -3.35 3.35 10.05}
 set unit(res_end) -14.59
 set unit(half)    27.0
 set unit(spine)   {2.0 15.0}
+
+# Bank floorplan: slot of each unit from the centre, rails and driver rows in um
+set bank(slots)     31
+set bank(rail)      {VDD VSS SEL0 SEL1 SEL2 SEL3 SEL4}
+set bank(rail_x)    -27.8
+set bank(rail_step) 1.0
+set bank(drive_x)   -26.0
+set bank(drive_pitch) 5.8
+set bank(row_pitch) 10.0
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build]
@@ -192,6 +205,201 @@ proc draw_ssap {} {
     pin VSS m2 25.65 -1.19 26.15 -0.69
 }
 
+# Place a MOS PCell and open its terminals on metal 2: sources at the bottom, drains across
+# the middle, gates joined by a poly bar on top. Returns the strap centres {source drain gate}.
+proc mos {cell name x y finger ng length} {
+    place $cell $name $x $y
+    set pitch [expr {$length + 0.38}]
+    set top [expr {$y + $finger}]
+    set middle [expr {$y + $finger / 2.0}]
+
+    # Join the gates
+    set gate_left [expr {$x + 0.34 - 0.085}]
+    set gate_right [expr {$x + 0.34 + ($ng - 1) * $pitch + $length + 0.085}]
+    rect poly $gate_left [expr {$top + 0.12}] $gate_right [expr {$top + 0.5}]
+    rect pc [expr {$gate_left + 0.07}] [expr {$top + 0.23}] [expr {$gate_right - 0.07}] [expr {$top + 0.39}]
+    rect m1 [expr {$gate_left - 0.1}] [expr {$top + 0.18}] [expr {$gate_right + 0.1}] [expr {$top + 0.55}]
+    set gate [expr {$x + 0.34 + $length / 2.0}]
+    via [expr {$gate - 0.1}] [expr {$top + 0.25}] [expr {$gate + 0.1}] [expr {$top + 0.45}] 1 2
+
+    # Tap sources below and drains in the middle
+    for {set stripe 0} {$stripe <= $ng} {incr stripe} {
+        set centre [expr {$x + 0.15 + $stripe * $pitch}]
+        if {$stripe % 2 == 0} {
+            rect m1 [expr {$centre - 0.08}] [expr {$y - 0.45}] [expr {$centre + 0.08}] $y
+            via [expr {$centre - 0.1}] [expr {$y - 0.55}] [expr {$centre + 0.1}] [expr {$y - 0.35}] 1 2
+        } else {
+            via [expr {$centre - 0.1}] [expr {$middle - 0.1}] [expr {$centre + 0.1}] [expr {$middle + 0.1}] 1 2
+        }
+    }
+    list [expr {$y - 0.45}] $middle [expr {$top + 0.35}]
+}
+
+# One unit of the SEL driver: two inverters, PMOS above in their own well
+proc draw_drive_unit {} {
+    load kokum_drive_unit
+    set right 5.6
+
+    # Place inverters, input left and output right
+    mos drive_n_in n1 0 0 1.0 1 0.13
+    mos drive_n_out n4 2.0 0 2.0 1 0.13
+    mos drive_p_in p1 0 4.0 2.0 1 0.13
+    mos drive_p_out p3 2.0 4.0 2.0 4 0.13
+
+    # Supply straps with substrate and well taps
+    rect m2 -0.2 -1.2 $right -0.3
+    rect psd 0.2 -1.25 5.0 -0.8
+    rect psc 0.35 -1.1 4.85 -0.94
+    rect m1 0.3 -1.15 4.9 -0.85
+    foreach x {0.8 2.8 4.4} {
+        via $x -1.1 [expr {$x + 0.3}] -0.9 1 2
+    }
+    rect m2 -0.2 3.4 $right 3.7
+    rect nwell -0.4 3.2 5.4 7.5
+    rect nsd 0.2 6.8 5.0 7.2
+    rect nsc 0.35 6.92 4.85 7.08
+    rect m1 0.3 6.87 4.9 7.13
+    rect m2 -0.2 6.85 $right 7.15
+    foreach x {0.8 2.8} {
+        via $x 6.9 [expr {$x + 0.3}] 7.1 1 2
+    }
+    rect m3 5.2 3.4 5.5 7.15
+    via 5.2 3.45 5.5 3.65 2 3
+    via 5.2 6.9 5.5 7.1 2 3
+
+    # Input B to both first gates
+    rect m2 0.2 1.2 0.7 1.55
+    rect m2 0.2 6.2 0.7 6.55
+    rect m3 0.2 1.2 0.6 6.5
+    via 0.3 1.25 0.5 1.45 2 3
+    via 0.3 6.25 0.5 6.45 2 3
+
+    # NB from the first drains to the output gates
+    rect m2 0.51 0.35 1.5 0.65
+    rect m2 0.51 4.85 1.5 5.15
+    rect m2 1.1 2.2 2.7 2.5
+    rect m2 1.1 6.2 4.1 6.5
+    rect m3 1.1 0.35 1.5 6.5
+    foreach y {0.4 4.9 2.25 6.25} {
+        via 1.2 $y 1.4 [expr {$y + 0.2}] 2 3
+    }
+
+    # SEL from the output drains
+    rect m2 2.51 0.85 4.9 1.15
+    rect m2 2.51 4.85 4.9 5.15
+    rect m3 4.5 0.85 4.9 5.15
+    via 4.6 0.9 4.8 1.1 2 3
+    via 4.6 4.9 4.8 5.1 2 3
+
+    # Row straps meet these
+    via 4.6 1.7 4.8 1.9 3 4
+    via 1.2 2.7 1.4 2.9 3 4
+    via 0.3 4.1 0.5 4.3 3 4
+}
+
+# Bit of each slot, spread so that every bit is centred on the middle slot
+proc slot_bit {slot} {
+    global bank
+    set distance [expr {abs($slot - ($bank(slots) - 1) / 2)}]
+    if {$distance == 0} {
+        return 0
+    }
+    set bit 4
+    while {$distance % 2 == 0} {
+        set distance [expr {$distance / 2}]
+        incr bit -1
+    }
+    return $bit
+}
+
+proc rail_x {name} {
+    global bank
+    expr {$bank(rail_x) - $bank(rail_step) * [lsearch $bank(rail) $name]}
+}
+
+# Switched-capacitor bank: one column of units about its centre, drivers below
+proc draw_bank {} {
+    global unit bank
+    load kokum_bank
+    set middle [expr {($bank(slots) - 1) / 2}]
+    set bottom [expr {-$middle * $unit(pitch) - 3.33}]
+    set top [expr {$middle * $unit(pitch) + 3.78}]
+    set strap [expr {$bottom - 1.0}]
+    set rows {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend rows $bit [expr {$strap - 12.0 - (4 - $bit) * $bank(row_pitch)}]
+    }
+    set lowest [lindex $rows end]
+
+    # Stack the units
+    set count {0 0 0 0 0}
+    for {set slot 0} {$slot < $bank(slots)} {incr slot} {
+        set bit [slot_bit $slot]
+        set y [expr {($slot - $middle) * $unit(pitch)}]
+        place kokum_ssap b${bit}u[lindex $count $bit] 0 $y
+        lset count $bit [expr {[lindex $count $bit] + 1}]
+
+        # Tap its SEL, VDD and VSS rails
+        set x [rail_x SEL$bit]
+        rect m2 [expr {$x - 0.3}] [expr {$y - 3.25}] [expr {-$unit(half)}] [expr {$y - 2.8}]
+        via [expr {$x - 0.2}] [expr {$y - 3.2}] [expr {$x + 0.2}] [expr {$y - 2.85}] 2 3
+        set x [rail_x VDD]
+        rect m2 [expr {$x - 0.3}] [expr {$y - 1.19}] -26.15 [expr {$y - 0.69}]
+        via [expr {$x - 0.2}] [expr {$y - 1.14}] [expr {$x + 0.2}] [expr {$y - 0.74}] 2 3
+        set x [expr {-[rail_x VDD]}]
+        rect m2 26.15 [expr {$y - 1.19}] [expr {$x + 0.3}] [expr {$y - 0.69}]
+        via [expr {$x - 0.2}] [expr {$y - 1.14}] [expr {$x + 0.2}] [expr {$y - 0.74}] 2 3
+    }
+    puts "layout: bank units per bit (0 to 4): $count"
+
+    # Draw the rails, VSS on both sides joined under the column
+    foreach name $bank(rail) {
+        set x [rail_x $name]
+        set end [expr {[string match SEL* $name] ? [dict get $rows [string index $name 3]] + 1.6 : $lowest - 1.2}]
+        rect m3 [expr {$x - 0.25}] $end [expr {$x + 0.25}] $top
+    }
+    set x [expr {-[rail_x VDD]}]
+    rect m3 [expr {$x - 0.25}] [expr {$strap - 0.5}] [expr {$x + 0.25}] $top
+    rect m4 [expr {[rail_x VSS] - 0.25}] [expr {$strap - 0.5}] [expr {$x + 0.25}] $strap
+    foreach x [list [rail_x VSS] $x] {
+        via [expr {$x - 0.2}] [expr {$strap - 0.45}] [expr {$x + 0.2}] [expr {$strap - 0.05}] 3 4
+    }
+
+    # Place the drivers, one row of 2^bit units each
+    foreach {bit y} $rows {
+        set units [expr {1 << $bit}]
+        for {set index 0} {$index < $units} {incr index} {
+            place kokum_drive_unit d${bit}u$index [expr {$bank(drive_x) + $index * $bank(drive_pitch)}] $y
+        }
+        set right [expr {$bank(drive_x) + $units * $bank(drive_pitch) - 0.2}]
+
+        # Join SEL, NB and B along the row
+        set x [rail_x SEL$bit]
+        rect m4 [expr {$x - 0.25}] [expr {$y + 1.6}] $right [expr {$y + 2.0}]
+        via [expr {$x - 0.2}] [expr {$y + 1.62}] [expr {$x + 0.2}] [expr {$y + 1.98}] 3 4
+        rect m4 $bank(drive_x) [expr {$y + 2.6}] $right [expr {$y + 3.0}]
+        rect m4 [expr {$bank(drive_x) - 0.2}] [expr {$y + 4.0}] $right [expr {$y + 4.4}]
+        pin B$bit m4 [expr {$bank(drive_x) - 0.2}] [expr {$y + 4.0}] $bank(drive_x) [expr {$y + 4.4}]
+
+        # Feed the row from the VDD and VSS rails
+        set x [rail_x VDD]
+        rect m2 [expr {$x - 0.3}] [expr {$y + 3.4}] $bank(drive_x) [expr {$y + 3.7}]
+        via [expr {$x - 0.2}] [expr {$y + 3.42}] [expr {$x + 0.2}] [expr {$y + 3.68}] 2 3
+        set x [rail_x VSS]
+        rect m2 [expr {$x - 0.3}] [expr {$y - 1.2}] $bank(drive_x) [expr {$y - 0.3}]
+        via [expr {$x - 0.2}] [expr {$y - 1.1}] [expr {$x + 0.2}] [expr {$y - 0.4}] 2 3
+    }
+
+    # Label the ports
+    lassign $unit(spine) inside outside
+    pin TP m7 [expr {-$outside}] [expr {$top - 2.0}] [expr {-$inside}] $top
+    pin TN m7 $inside [expr {$top - 2.0}] $outside $top
+    set x [rail_x VDD]
+    pin VDD m3 [expr {$x - 0.25}] [expr {$top - 1.0}] [expr {$x + 0.25}] $top
+    set x [rail_x VSS]
+    pin VSS m3 [expr {$x - 0.25}] [expr {$top - 1.0}] [expr {$x + 0.25}] $top
+}
+
 # Write one cell with its devices
 proc write_cell {cell} {
     global build
@@ -206,6 +414,9 @@ proc write_cell {cell} {
 if {[catch {
     draw_ssap
     write_cell kokum_ssap
+    draw_drive_unit
+    draw_bank
+    write_cell kokum_bank
 } message]} {
     puts "layout: error: $message"
     exit 1

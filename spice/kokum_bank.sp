@@ -10,8 +10,6 @@ xm2 NB B VSS VSS sg13_lv_nmos w={1u*units} l=0.13u ng={units} m=1
 xm3 SEL NB VDD VDD sg13_lv_pmos w={8u*units} l=0.13u ng={4*units} m=1
 * only discharges the SEL line and the bases
 xm4 SEL NB VSS VSS sg13_lv_nmos w={2u*units} l=0.13u ng={units} m=1
-* SEL wire, about 15 um a unit
-xc1 SEL VSS cparasitic C={3f*units}
 .ends kokum_bank_drive
 
 .subckt kokum_bank TP TN B4 B3 B2 B1 B0 VDD VSS
