@@ -39,10 +39,3 @@ C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=C3 model=cap_cmim w=20.0e-6 l=20.0e-6
 T {0.6 pF tail: holds E through the cycle for class C} 520 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 -30 0 0 {name=l17 lab=E}
 C {lab_pin.sym} 500 30 0 0 {name=l18 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 700 0 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-T {wire load on TP, estimated} 720 -20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 700 -30 0 0 {name=l19 lab=TP}
-C {lab_pin.sym} 700 30 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 850 0 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 850 -30 0 0 {name=l21 lab=TN}
-C {lab_pin.sym} 850 30 0 0 {name=l22 lab=VSS}

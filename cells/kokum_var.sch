@@ -42,7 +42,3 @@ C {lab_pin.sym} 800 -170 0 0 {name=l18 lab=GP}
 C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=R4 w=0.5e-6 l=10e-6 model=rhigh body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l19 lab=MID}
 C {lab_pin.sym} 800 30 0 0 {name=l20 lab=GN}
-C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-T {wire load on VTUNE, estimated} 1120 -20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1100 -30 0 0 {name=l21 lab=VTUNE}
-C {lab_pin.sym} 1100 30 0 0 {name=l22 lab=VSS}

@@ -5,6 +5,12 @@ set device(ssap_npn)   {npn13G2 Nx 1}
 set device(ssap_cap)   {cmim w 2.3u l 2.3u}
 set device(ssap_rbase) {rhigh w 1u l 1.9u}
 set device(ssap_rbias) {rhigh w 0.5u l 10u}
+set device(pair_npn)    {npn13G2 Nx 6}
+set device(pair_couple) {cmim w 6u l 6u}
+set device(pair_bias)   {rhigh w 0.5u l 2u}
+set device(pair_tail)   {cmim w 20u l 20u}
+set device(var_cap)     {cmim w 5u l 5u}
+set device(var_pmos)    {pmos w 2.9u l 0.5u ng 2}
 set device(drive_p_in)  {pmos w 2u l 0.13u ng 1}
 set device(drive_n_in)  {nmos w 1u l 0.13u ng 1}
 set device(drive_p_out) {pmos w 8u l 0.13u ng 4}
@@ -400,6 +406,168 @@ proc draw_bank {} {
     pin VSS m3 [expr {$x - 0.25}] [expr {$top - 1.0}] [expr {$x + 0.25}] $top
 }
 
+# Cross-coupled pair with its coupling plates, base resistors and tail plate
+proc draw_pair {} {
+    global unit
+    load kokum_pair
+    lassign $unit(spine) inside outside
+
+    # Place the transistors mirrored, collectors under the spines
+    place pair_npn q1 -14.0 0
+    place pair_npn q2 14.0 0 h
+    foreach side {-1 1} {
+        set near [expr {$side * 3.775}]
+        set far [expr {$side * 14.975}]
+        set left [expr {min($near, $far)}]
+        set right [expr {max($near, $far)}]
+
+        # Lift the collector to its spine
+        rect m1 [expr {$left + 0.05}] 1.02 [expr {$right - 0.05}] 2.6
+        via [expr {$left + 0.5}] 1.65 [expr {$right - 0.5}] 2.45 1 6
+        rect m6 [expr {$left}] 1.15 [expr {$right}] 5.5
+        via [expr {$left + 0.5}] 3.0 [expr {$right - 0.5}] 5.0 6 7
+
+        # Open the base downwards and contact the ring
+        rect m1 $left -2.5 $right -1.02
+        rect psc [expr {$left - 1.0}] 3.25 [expr {$right + 1.0}] 3.41
+        rect m1 [expr {$left - 1.1}] 3.15 [expr {$right + 1.1}] 3.51
+        for {set x [expr {$left - 0.8}]} {$x < $right + 0.5} {set x [expr {$x + 2.0}]} {
+            via $x 3.2 [expr {$x + 0.4}] 3.5 1 3
+        }
+    }
+
+    # Join the emitters and lift E to the tail plate
+    rect m2 -3.9 -0.6 3.9 0.6
+    via -1.2 -0.4 1.2 0.4 2 6
+    rect m6 -1.5 -20.0 1.5 0.9
+
+    # Ring ties run to the VSS rail
+    set rail [expr {-[rail_x VDD]}]
+    rect m3 -17.3 3.15 [expr {$rail + 0.25}] 3.55
+    rect m3 [expr {$rail - 0.25}] -17.0 [expr {$rail + 0.25}] 3.55
+
+    # Spines, kept clear of the tail plate
+    rect m7 [expr {-$outside}] -12.3 [expr {-$inside}] 5.5
+    rect m7 $inside -12.3 $outside 5.5
+    rect m7 [expr {-$outside}] -33.7 -11.0 -12.3
+    rect m7 11.0 -33.7 $outside -12.3
+
+    # Coupling plates under the opposite spines
+    place pair_couple c2 -11.5 -10.5
+    place pair_couple c1 5.5 -10.5
+    foreach x {-9.5 7.5} {
+        via $x -8.5 [expr {$x + 2.0}] -6.5 6 7
+    }
+
+    # BP: Q1 base to the right plate on metal 4
+    via -10.0 -2.4 -8.0 -2.0 1 4
+    rect m4 -10.05 -4.45 -7.95 -1.95
+    rect m4 -10.05 -4.45 9.55 -3.95
+    via 7.5 -4.4 9.5 -4.0 4 5
+
+    # BN: Q2 base to the left plate on metal 3
+    via 8.0 -2.4 10.0 -2.0 1 3
+    rect m3 7.95 -12.0 10.05 -1.95
+    rect m3 -9.55 -12.0 10.05 -11.5
+    via -9.5 -11.0 -7.5 -10.6 3 5
+    rect m3 -9.55 -12.0 -7.45 -10.55
+
+    # Base resistors from VB
+    place pair_bias r1 -3.5 -8.0
+    place pair_bias r2 3.0 -11.0
+    rect m1 -3.48 -5.85 -3.02 -3.95
+    via -3.45 -4.4 -3.05 -4.0 1 4
+    rect m1 3.02 -11.95 3.48 -11.15
+    via 3.05 -11.9 3.45 -11.55 1 3
+    rect m1 -3.5 -8.85 3.5 -8.15
+
+    # Tail plate, E on top, its bottom to VSS
+    place pair_tail c3 -10.0 -33.1
+    via 10.1 -30.0 10.5 -16.0 3 5
+    rect m3 10.05 -17.0 [expr {-[rail_x VDD] + 0.25}] -16.0
+
+    # Label the ports
+    pin E m6 -1.5 -12.0 1.5 -10.0
+    pin VB m1 -0.5 -8.85 0.5 -8.15
+    pin TP m7 -12.0 3.0 -5.0 5.0
+    pin TN m7 5.0 3.0 12.0 5.0
+    pin VSS m3 20.0 3.15 21.0 3.55
+}
+
+# Varactor pair with its bias divider
+proc draw_var {} {
+    global unit
+    load kokum_var
+    set rows {-0.94 -0.09 0.76 1.61 2.46}
+    set inner $unit(res_end)
+
+    # Place plates under the spines and the PMOS varactors between them
+    place var_cap c1 -11.0 -2.0
+    place var_cap c2 6.0 -2.0
+    foreach x {-9.5 7.5} {
+        via $x -0.5 [expr {$x + 2.0}] 1.5 6 7
+    }
+    mos var_pmos m1 -4.2 -1.0 1.45 2 0.5
+    mos var_pmos m2 2.14 -1.0 1.45 2 0.5
+
+    # Tie sources and drains to VTUNE
+    rect m2 -4.3 -1.6 -2.04 -0.125
+    rect m2 2.04 -1.6 4.3 -0.125
+    rect m2 -2.1 -1.6 2.1 -1.3
+
+    # Gates to the bottom plates
+    rect m2 -5.25 0.65 -3.46 0.95
+    via -5.2 0.7 -4.8 0.9 2 5
+    rect m5 -5.6 0.65 -4.75 0.95
+    rect m2 2.58 0.65 5.25 0.95
+    via 4.8 0.7 5.2 0.9 2 5
+    rect m5 4.75 0.65 5.6 0.95
+
+    # Well and its tie to VDD
+    rect nwell -4.7 -2.7 4.7 1.3
+    rect nsd -4.3 -2.4 4.3 -1.95
+    rect nsc -4.2 -2.25 4.2 -2.09
+    rect m1 -4.25 -2.35 4.25 -1.99
+    foreach x {-3.0 0.0 3.0} {
+        via $x -2.32 [expr {$x + 0.4}] -2.02 1 2
+    }
+    rect m2 -26.15 -2.4 4.25 -2.0
+    rect m2 -26.15 -2.4 -25.65 -0.69
+
+    # Bias resistors as in the bank unit, without the base row
+    set long 10.0
+    foreach side {-1 1} {
+        for {set row 0} {$row < 5} {incr row} {
+            set left [expr {$side < 0 ? $inner - 0.41 - $long : -$inner + 0.41}]
+            resistor ssap_rbias rr$side$row $left [lindex $rows $row] 0.5
+        }
+        set near [expr {-$side * ($inner - 0.13)}]
+        set far [expr {-$side * ($inner - 0.13 - 10.56)}]
+        rect m1 [expr {$near - 0.13}] -1.17 [expr {$near + 0.13}] 0.14
+        rect m1 [expr {$far - 0.13}] -0.32 [expr {$far + 0.13}] 0.99
+        rect m1 [expr {$near - 0.13}] 0.53 [expr {$near + 0.13}] 1.84
+        rect m1 [expr {$far - 0.13}] 1.38 [expr {$far + 0.13}] 2.69
+        via [expr {$far - 0.2}] 2.3 [expr {$far + 0.2}] 3.45 1 4
+        via [expr {$far - 0.2}] -1.14 [expr {$far + 0.2}] -0.74 1 2
+
+        # Last row to the plate
+        set x [expr {$side * 14.72}]
+        via [expr {$x - 0.2}] 2.28 [expr {$x + 0.2}] 2.68 1 5
+        set plate [expr {$side * 11.0}]
+        rect m5 [expr {min($x, $plate)}] 2.23 [expr {max($x, $plate)}] 2.73
+    }
+    rect m4 -25.55 3.05 25.55 3.5
+    rect m2 -26.15 -1.19 -25.05 -0.69
+    rect m2 25.05 -1.19 26.15 -0.69
+
+    # Label the ports
+    pin TP m7 -10.0 -0.5 -7.0 1.5
+    pin TN m7 7.0 -0.5 10.0 1.5
+    pin VTUNE m2 -1.0 -1.6 1.0 -1.3
+    pin VDD m2 -26.15 -1.19 -25.65 -0.69
+    pin VSS m2 25.65 -1.19 26.15 -0.69
+}
+
 # Write one cell with its devices
 proc write_cell {cell} {
     global build
@@ -417,6 +585,10 @@ if {[catch {
     draw_drive_unit
     draw_bank
     write_cell kokum_bank
+    draw_pair
+    write_cell kokum_pair
+    draw_var
+    write_cell kokum_var
 } message]} {
     puts "layout: error: $message"
     exit 1
