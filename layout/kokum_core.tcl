@@ -21,7 +21,7 @@ set unit(pitch)   7.11
 set unit(npn_x)   {-10.05 -3.35 3.35 10.05}
 set unit(res_end) -14.59
 set unit(half)    27.0
-set unit(spine)   {2.0 15.0}
+set unit(spine)   {1.0 20.0}
 
 # Bank floorplan: slot of each unit from the centre, rails and driver rows in um
 set bank(slots)     31
@@ -68,6 +68,7 @@ proc place {cell name x y {orient 0}} {
 
 proc pin {name layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
     label $name FreeSans 0.2 0 0 0 c $layer
     port make
 }
@@ -336,6 +337,9 @@ proc draw_bank {} {
         lappend rows $bit [expr {$strap - 12.0 - (4 - $bit) * $bank(row_pitch)}]
     }
     set lowest [lindex $rows end]
+    set bank(rows) $rows
+    set bank(top) $top
+    set bank(far) [expr {-$middle * $unit(pitch) + 0.15}]
 
     # Stack the units
     set count {0 0 0 0 0}
@@ -439,18 +443,17 @@ proc draw_pair {} {
     # Join the emitters and lift E to the tail plate
     rect m2 -3.9 -0.6 3.9 0.6
     via -1.2 -0.4 1.2 0.4 2 6
-    rect m6 -1.5 -20.0 1.5 0.9
+    rect m6 -1.7 -3.3 1.7 0.9
+    rect m6 -23.0 -3.3 1.7 -1.5
 
     # Ring ties run to the VSS rail
     set rail [expr {-[rail_x VDD]}]
     rect m3 -17.3 3.15 [expr {$rail + 0.25}] 3.55
     rect m3 [expr {$rail - 0.25}] -17.0 [expr {$rail + 0.25}] 3.55
 
-    # Spines, kept clear of the tail plate
+    # Spines
     rect m7 [expr {-$outside}] -12.3 [expr {-$inside}] 5.5
     rect m7 $inside -12.3 $outside 5.5
-    rect m7 [expr {-$outside}] -33.7 -11.0 -12.3
-    rect m7 11.0 -33.7 $outside -12.3
 
     # Coupling plates under the opposite spines
     place pair_couple c2 -11.5 -10.5
@@ -481,13 +484,14 @@ proc draw_pair {} {
     via 3.05 -11.9 3.45 -11.55 1 3
     rect m1 -3.5 -8.85 3.5 -8.15
 
-    # Tail plate, E on top, its bottom to VSS
-    place pair_tail c3 -10.0 -33.1
-    via 10.1 -30.0 10.5 -16.0 3 5
-    rect m3 10.05 -17.0 [expr {-[rail_x VDD] + 0.25}] -16.0
+    # Tail plate beside Q1, E on top, its bottom to the ring ties
+    place pair_tail c3 -42.0 -10.0
+    via -21.95 -8.0 -21.55 8.0 3 5
+    rect m3 -22.0 -8.05 -21.5 3.55
+    rect m3 -22.0 3.15 -17.3 3.55
 
     # Label the ports
-    pin E m6 -1.5 -12.0 1.5 -10.0
+    pin E m6 -21.0 -3.3 -19.0 -1.5
     pin VB m1 -0.5 -8.85 0.5 -8.15
     pin TP m7 -12.0 3.0 -5.0 5.0
     pin TN m7 5.0 3.0 12.0 5.0
@@ -568,6 +572,77 @@ proc draw_var {} {
     pin VSS m2 25.65 -1.19 26.15 -0.69
 }
 
+proc acosh {x} {
+    expr {log($x + sqrt($x * $x - 1.0))}
+}
+
+# Core: bank column at the bottom, varactor and pair above it at the coil end of the spines
+proc draw_core {} {
+    global unit bank build
+    load kokum_core
+    lassign $unit(spine) inside outside
+    set rail [expr {-[rail_x VDD]}]
+
+    # Stack the blocks along the axis
+    place kokum_bank xbank 0 0
+    set var_y [expr {$bank(top) + 3.5}]
+    place kokum_var xvar 0 $var_y
+    set pair_y [expr {$var_y + 3.6 + 0.6 + 12.0}]
+    place kokum_pair xpair 0 $pair_y
+    set top [expr {$pair_y + 5.5}]
+
+    # Run the spines between the blocks
+    rect m7 [expr {-$outside}] [expr {$bank(top) - 1.0}] [expr {-$inside}] [expr {$pair_y - 12.0}]
+    rect m7 $inside [expr {$bank(top) - 1.0}] $outside [expr {$pair_y - 12.0}]
+
+    # Carry VDD and VSS up to the varactor and the pair
+    rect m3 [expr {-$rail - 0.25}] [expr {$bank(top) - 1.0}] [expr {-$rail + 0.25}] [expr {$var_y - 0.64}]
+    rect m2 [expr {-$rail - 0.3}] [expr {$var_y - 1.19}] -26.15 [expr {$var_y - 0.69}]
+    via [expr {-$rail - 0.2}] [expr {$var_y - 1.14}] [expr {-$rail + 0.2}] [expr {$var_y - 0.74}] 2 3
+    rect m3 [expr {$rail - 0.25}] [expr {$bank(top) - 1.0}] [expr {$rail + 0.25}] [expr {$pair_y - 16.0}]
+    rect m2 26.15 [expr {$var_y - 1.19}] [expr {$rail + 0.3}] [expr {$var_y - 0.69}]
+    via [expr {$rail - 0.2}] [expr {$var_y - 1.14}] [expr {$rail + 0.2}] [expr {$var_y - 0.74}] 2 3
+
+    # Label the ports
+    pin TP m7 [expr {-$outside}] [expr {$top - 2.0}] [expr {-$inside}] $top
+    pin TN m7 $inside [expr {$top - 2.0}] $outside $top
+    pin E m6 -21.0 [expr {$pair_y - 3.3}] -19.0 [expr {$pair_y - 1.5}]
+    pin VB m1 -0.5 [expr {$pair_y - 8.85}] 0.5 [expr {$pair_y - 8.15}]
+    pin VTUNE m2 -1.0 [expr {$var_y - 1.6}] 1.0 [expr {$var_y - 1.3}]
+    foreach {bit y} $bank(rows) {
+        pin B$bit m4 [expr {$bank(drive_x) - 0.2}] [expr {$y + 4.0}] $bank(drive_x) [expr {$y + 4.4}]
+    }
+    pin VDD m3 [expr {-$rail - 0.25}] [expr {$var_y - 2.0}] [expr {-$rail + 0.25}] [expr {$var_y - 1.0}]
+    pin VSS m3 [expr {$rail - 0.25}] [expr {$var_y - 2.0}] [expr {$rail + 0.25}] [expr {$var_y - 1.0}]
+
+    # Loop inductance of the spines as a two-wire line, L = (mu0/pi) len acosh(d/w),
+    # with d the centre spacing and w the width of each spine
+    set feed [expr {$top - $bank(top)}]
+    set spine [expr {$bank(top) - $bank(far)}]
+    set spacing [expr {$inside + $outside}]
+    set width [expr {$outside - $inside}]
+    set per_um [expr {0.4 * [acosh [expr {double($spacing) / $width}]]}]
+    set far [expr {$per_um * ($feed + $spine)}]
+
+    # The units load the spine evenly, so it counts a third in series with the bank
+    set series [expr {$per_um * ($feed + $spine / 3.0)}]
+    foreach name {TP TN} {
+        puts [format "layout: %s feed %.1f um, spine %.1f um" $name $feed $spine]
+    }
+    puts [format "layout: spines d %.1f um, w %.1f um, %.3f pH/um" $spacing $width $per_um]
+    puts [format "layout: loop inductance to the farthest unit %.1f pH, in series with the bank %.1f pH" $far $series]
+    set file [open [file join $build layout kokum_wiring.sp] w]
+    puts $file "* KOKUM tank wiring, generated by layout/kokum_core.tcl from the drawn spines"
+    puts $file [format "* feed %.1f um, spine %.1f um, spines %.1f um wide at %.1f um" $feed $spine $width $spacing]
+    puts $file [format "* (mu0/pi) len acosh(d/w): %.1f pH to the farthest unit, %.1f pH with the spine at a third" $far $series]
+    puts $file ""
+    puts $file ".subckt kokum_wiring TPC TNC TP TN"
+    puts $file [format "lp TPC TP %.2fp" [expr {$series / 2.0}]]
+    puts $file [format "ln TNC TN %.2fp" [expr {$series / 2.0}]]
+    puts $file ".ends kokum_wiring"
+    close $file
+}
+
 # Write one cell with its devices
 proc write_cell {cell} {
     global build
@@ -589,6 +664,8 @@ if {[catch {
     write_cell kokum_pair
     draw_var
     write_cell kokum_var
+    draw_core
+    write_cell kokum_core
 } message]} {
     puts "layout: error: $message"
     exit 1

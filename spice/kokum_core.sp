@@ -5,8 +5,4 @@ xpair TP TN E VB VSS kokum_pair
 xbank TP TN B4 B3 B2 B1 B0 VDD VSS kokum_bank
 xvar TP TN VTUNE VDD VSS kokum_var
 xdac E IREF EN T3 T2 T1 T0 NBIAS VDD VSS kokum_dac
-
-* tank wiring across the bank, estimated until extraction
-xwp TP VSS cparasitic C=5f
-xwn TN VSS cparasitic C=5f
 .ends kokum_core
