@@ -68,6 +68,10 @@ build/gds/kokum_core.gds build/layout/kokum_wiring.sp &: layout/kokum_core.tcl b
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kokum_core.tcl > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	@grep '^layout:' build/layout/magic.log
 
+# Picture of the core for the documents
+layout-png: build/gds/kokum_core.gds
+	$(KLAYOUT) -rd output=doc/kokum_core.png -r layout/png.py
+
 .PHONY: main test test-own signoff-run
 
 # Run the whole oscillator at typical

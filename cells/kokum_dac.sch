@@ -222,10 +222,6 @@ C {lab_pin.sym} 1820 730 0 1 {name=l164 lab=VSS}
 C {lab_pin.sym} 1780 700 0 0 {name=l165 lab=N0}
 C {lab_pin.sym} 1820 700 0 1 {name=l166 lab=VSS}
 T {Bit gate: Tk AND EN, a NAND and an inverter sized for the switch gate.} 400 1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 -200 0 0 {name=CW model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1300 -230 0 0 {name=l167 lab=E}
-C {lab_pin.sym} 1300 -170 0 0 {name=l168 lab=VSS}
-T {wire load on E to the pair} 1320 -165 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 -200 0 0 {name=RF w=0.5e-6 l=2.0e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -230 0 0 {name=l901 lab=IREF}
 C {lab_pin.sym} 0 -170 0 0 {name=l902 lab=NBIAS}
