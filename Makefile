@@ -84,7 +84,7 @@ test-own: all
 	tclsh tests/leeson/run.tcl
 
 # Sign off every configuration, then list what is still open
-signoff-run: all
+signoff-run: all layout
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$config"; \

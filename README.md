@@ -83,6 +83,7 @@ on 2026-12-20 took 24 minutes on 8 cores.
 | `cells/` | leaf cells as xschem schematics and symbols: kokum_pair, kokum_ssap, kokum_var, kokum_dac, kokum_det, kokum_cmp, kokum_buf |
 | `spice/` | levels above, hand-written: kokum_bank, kokum_core, kokum_coil, kokum, the logic's d_cosim wrapper, and the bench's LO load |
 | `rtl/kokum_cal.sv` | the calibration logic |
+| `layout/` | the core's Magic script (`make layout`), its PCell generator and the picture script (`make layout-png`) |
 | `benches/` | ngspice benches and the Leeson script |
 | `signoff/` | the sign-off configuration, its locked limits and the open list |
 | `tests/` | the logic's testbench and the Leeson tests, with their inputs in `tests/cases/` |
