@@ -59,7 +59,7 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/$(KIT)/libs.tech/klayout klayout -zz
 
 layout: build/gds/kokum_core.gds build/layout/kokum_wiring.sp
 
-build/layout/kokum_devices.gds: layout/devices.py layout/kokum_core.tcl
+build/layout/kokum_devices.gds: layout/devices.py layout/kokum_core.tcl build/netlist/kokum_core.spice
 	@mkdir -p $(@D)
 	$(KLAYOUT) -rd output=$@ -r layout/devices.py
 

@@ -21,6 +21,30 @@ with open(script) as source:
 if not devices:
     sys.exit(f"devices: no device table in {script}")
 
+# Add every MOS device and resistor of the DAC's schematic, which the layout follows
+models = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rhigh": "rhigh"}
+netlist = globals().get("netlist", "build/netlist/kokum_core.spice")
+inside = False
+with open(netlist) as source:
+    for line in source:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == "kokum_dac"
+        elif words[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and words[0][0] in "xX":
+            model = next((word for word in words if word in models), None)
+            if model is None:
+                continue
+            params = dict(word.split("=", 1) for word in words if "=" in word)
+            keep = {key: params[key] for key in ("w", "l", "ng") if key in params}
+            for key in ("w", "l"):
+                value = keep[key].replace("e-6", "u")
+                keep[key] = value if value.endswith("u") else value + "u"
+            devices.append(("dac_" + words[0].lower(), models[model], keep))
+
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
 library = pya.Library.library_by_name("SG13_dev")

@@ -11,6 +11,7 @@ set device(pair_bias)   {rhigh w 0.5u l 2u}
 set device(pair_tail)   {cmim w 20u l 20u}
 set device(var_cap)     {cmim w 5u l 5u}
 set device(var_pmos)    {pmos w 2.9u l 0.5u ng 2}
+set device(dac_unit)    {nmos w 80u l 0.5u ng 16}
 set device(drive_p_in)  {pmos w 2u l 0.13u ng 1}
 set device(drive_n_in)  {nmos w 1u l 0.13u ng 1}
 set device(drive_p_out) {pmos w 8u l 0.13u ng 4}
@@ -31,6 +32,11 @@ set bank(rail_step) 1.0
 set bank(drive_x)   -26.0
 set bank(drive_pitch) 5.8
 set bank(row_pitch) 10.0
+
+# DAC floorplan: mirror unit width from the table above, gaps and bus pitch in um
+set dac(unit_w)  80.0
+set dac(gap)     2.0
+set dac(bus)     0.8
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build]
@@ -643,6 +649,247 @@ proc draw_core {} {
     close $file
 }
 
+# Devices of the DAC's schematic as {name model drain gate source w l ng}
+proc read_dac {} {
+    global build
+    set devices {}
+    set inside 0
+    set netlist [open [file join $build netlist kokum_core.spice]]
+    while {[gets $netlist line] >= 0} {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} continue
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq "kokum_dac"}]
+        } elseif {[string match .ends* $first]} {
+            set inside 0
+        } elseif {$inside && [string match x* $first]} {
+            array unset param
+            foreach word $words {
+                if {[regexp {^(\w+)=(.*)$} $word -> key value]} {
+                    set param($key) [string map {e-6 {} u {}} $value]
+                }
+            }
+            set model [lsearch -inline -regexp $words {^(sg13_lv_[np]mos|rhigh)$}]
+            set ng [expr {[info exists param(ng)] ? $param(ng) : 1}]
+            lassign [lrange $words 1 3] drain gate source
+            if {$model eq "rhigh"} {
+                set source $gate
+                set gate ""
+            }
+            lappend devices [list $first $model $drain $gate $source $param(w) $param(l) $ng]
+        }
+    }
+    close $netlist
+    return $devices
+}
+
+# Order mirror units so that every branch is centred: half a row, mirrored about the middle
+proc centred_order {branches} {
+    set half {}
+    set centre {}
+    set total 0
+    foreach {name count} $branches {
+        incr total [expr {$count / 2}]
+        if {$count % 2} {
+            lappend centre $name
+        }
+        set placed($name) 0
+    }
+    for {set position 1} {$position <= $total} {incr position} {
+        set best ""
+        set lag -1e9
+        foreach {name count} $branches {
+            set behind [expr {($count / 2) * double($position) / $total - $placed($name)}]
+            if {$count / 2 > $placed($name) && $behind > $lag} {
+                set best $name
+                set lag $behind
+            }
+        }
+        lappend half $best
+        incr placed($best)
+    }
+    concat [lreverse $half] $centre $half
+}
+
+# One row of devices opened on metal 2, stubbed up on metal 3 to one metal 4 bus a net.
+# Each entry is {cell name finger ng length source drain gate}; a resistor has ng 0.
+proc dac_row {entries y kind joins} {
+    global dac
+    set x 0.0
+    set stubs {}
+    set tallest 0.0
+    set first_x [expr {-2.0}]
+
+    foreach entry $entries {
+        lassign $entry cell name finger ng length source drain gate
+        if {$ng == 0} {
+            place $cell $name [expr {$x + 0.6}] $y
+            set left [expr {$x + 0.6}]
+            via [expr {$left + 0.05}] [expr {$y - 0.38}] [expr {$left + 0.45}] [expr {$y - 0.18}] 1 2
+            rect m2 [expr {$left - 0.6}] [expr {$y - 0.43}] [expr {$left + 0.5}] [expr {$y - 0.13}]
+            set top [expr {$y + $finger}]
+            via [expr {$left + 0.05}] [expr {$top + 0.18}] [expr {$left + 0.45}] [expr {$top + 0.38}] 1 2
+            rect m2 $left [expr {$top + 0.13}] [expr {$left + 1.1}] [expr {$top + 0.43}]
+            lappend stubs $source [expr {$left - 0.45}] [expr {$y - 0.43}]
+            lappend stubs $drain [expr {$left + 0.95}] [expr {$top + 0.13}]
+            set width 1.1
+            set x [expr {$x + 0.6}]
+        } else {
+            set pitch [expr {$length + 0.38}]
+            set width [expr {0.3 + $ng * $pitch}]
+            lassign [mos $cell $name $x $y $finger $ng $length] low middle high
+            set top [expr {$y + $finger}]
+
+            # Source strap out to the left, gate pad out to the right
+            set last [expr {$x + 0.15 + 2 * ($ng / 2) * $pitch}]
+            rect m2 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$last + 0.15}] [expr {$y - 0.3}]
+            set gate_x [expr {$x + 0.34 + $length / 2.0}]
+            rect m2 [expr {$gate_x - 0.15}] [expr {$top + 0.2}] [expr {$x + $width + 0.6}] [expr {$top + 0.5}]
+            set last [expr {$x + 0.15 + (2 * (($ng - 1) / 2) + 1) * $pitch}]
+            rect m2 [expr {$x + 0.15 + $pitch - 0.15}] [expr {$middle - 0.15}] [expr {$last + 0.35}] [expr {$middle + 0.15}]
+            lappend stubs $source [expr {$x - 0.45}] [expr {$y - 0.6}]
+            lappend stubs $drain [expr {$x + 0.15 + $pitch}] [expr {$middle - 0.15}]
+            lappend stubs $gate [expr {$x + $width + 0.45}] [expr {$top + 0.2}]
+        }
+        set tallest [expr {max($tallest, $finger)}]
+        set x [expr {$x + $width + $dac(gap)}]
+    }
+    set right [expr {$x - $dac(gap) + 1.0}]
+
+    # Tap strip under the row
+    set tap [expr {$kind eq "p" ? "VDD" : "VSS"}]
+    set diffusion [expr {$kind eq "p" ? "nsd" : "psd"}]
+    set cut [expr {$kind eq "p" ? "nsc" : "psc"}]
+    rect $diffusion $first_x [expr {$y - 1.45}] $right [expr {$y - 1.0}]
+    rect $cut [expr {$first_x + 0.15}] [expr {$y - 1.31}] [expr {$right - 0.15}] [expr {$y - 1.15}]
+    rect m1 [expr {$first_x + 0.1}] [expr {$y - 1.35}] [expr {$right - 0.1}] [expr {$y - 1.1}]
+    via [expr {$first_x + 0.2}] [expr {$y - 1.33}] [expr {$first_x + 0.8}] [expr {$y - 1.12}] 1 2
+    lappend stubs $tap [expr {$first_x + 0.35}] [expr {$y - 1.38}]
+    if {$kind eq "p"} {
+        rect nwell [expr {$first_x - 0.5}] [expr {$y - 1.9}] [expr {$right + 0.5}] [expr {$y + $tallest + 0.8}]
+    }
+
+    # One bus a net above the row, in order of first use
+    set nets {}
+    foreach {net sx sy} $stubs {
+        if {[lsearch -exact $nets $net] < 0} {
+            lappend nets $net
+        }
+    }
+    set channel [expr {$y + $tallest + 1.4}]
+    set buses {}
+    foreach net $nets {
+        set bus_y [expr {$channel + $dac(bus) * [lsearch -exact $nets $net]}]
+        set low 1e9
+        set high [expr {[dict exists $joins $net] ? [dict get $joins $net] + 0.25 : -1e9}]
+        foreach {name sx sy} $stubs {
+            if {$name ne $net} continue
+            set low [expr {min($low, $sx - 0.2)}]
+            set high [expr {max($high, $sx + 0.2)}]
+            rect m3 [expr {$sx - 0.15}] $sy [expr {$sx + 0.15}] [expr {$bus_y + 0.4}]
+            via2_at $sx $sy
+            via [expr {$sx - 0.1}] [expr {$bus_y + 0.1}] [expr {$sx + 0.1}] [expr {$bus_y + 0.3}] 3 4
+        }
+        rect m4 $low $bus_y $high [expr {$bus_y + 0.4}]
+        if {[dict exists $joins $net]} {
+            set join [dict get $joins $net]
+            via [expr {$join - 0.15}] [expr {$bus_y + 0.05}] [expr {$join + 0.15}] [expr {$bus_y + 0.35}] 4 5
+        }
+        dict set buses $net $bus_y
+    }
+    list $right [expr {$channel + $dac(bus) * [llength $nets]}] $buses
+}
+
+# Drop a metal 2 to metal 3 via where a stub meets its pad
+proc via2_at {x y} {
+    via [expr {$x - 0.1}] [expr {$y + 0.05}] [expr {$x + 0.1}] [expr {$y + 0.25}] 2 3
+}
+
+# Tail DAC: mirror units in one centred row with dummies, then NMOS and PMOS rows
+proc draw_dac {} {
+    global dac device
+    load kokum_dac
+    set devices [read_dac]
+
+    # Split the schematic into mirror branches, NMOS and PMOS rows
+    set branches {}
+    set nmos {}
+    set pmos {}
+    foreach entry $devices {
+        lassign $entry name model drain gate source w l ng
+        set cell dac_$name
+        if {$model eq "sg13_lv_nmos" && $gate eq "NBIAS" && $drain ne "NBIAS"} {
+            lappend branches $drain [expr {round($w / $dac(unit_w))}]
+        } elseif {$model eq "rhigh"} {
+            lappend nmos [list $cell $name $l 0 $l $source $drain {}]
+        } elseif {$model eq "sg13_lv_nmos"} {
+            lappend nmos [list $cell $name [expr {$w / $ng}] $ng $l $source $drain $gate]
+        } else {
+            lappend pmos [list $cell $name [expr {$w / $ng}] $ng $l $source $drain $gate]
+        }
+    }
+    array set unit [lrange $device(dac_unit) 1 end]
+    set finger [expr {[string map {u {}} $unit(w)] / $unit(ng)}]
+    set length [string map {u {}} $unit(l)]
+    set order [centred_order [lsort -stride 2 -index 1 -integer -decreasing $branches]]
+    set mirror [list [list dac_unit dummy0 $finger $unit(ng) $length VSS VSS VSS]]
+    set index 0
+    foreach net $order {
+        lappend mirror [list dac_unit u[incr index] $finger $unit(ng) $length VSS $net NBIAS]
+    }
+    lappend mirror [list dac_unit dummy1 $finger $unit(ng) $length VSS VSS VSS]
+    puts "layout: DAC mirror [llength $order] units, [llength $nmos] NMOS, [llength $pmos] PMOS; order $order"
+
+    # Joins for nets shared between rows or brought out, right of the widest row
+    set shared {VSS VDD NBIAS IREF EN ENB GF}
+    foreach {net count} $branches {
+        lappend shared $net
+    }
+    foreach entry [concat $nmos $pmos] {
+        foreach net [lrange $entry 5 7] {
+            if {[regexp {^(T|N|G)\d$} $net] && [lsearch -exact $shared $net] < 0} {
+                lappend shared $net
+            }
+        }
+    }
+    lappend shared E
+    set width [expr {[llength $mirror] * (0.3 + $unit(ng) * ($length + 0.38) + $dac(gap)) + 2.0}]
+    set joins {}
+    set x $width
+    foreach net $shared {
+        dict set joins $net $x
+        set x [expr {$x + 1.0}]
+    }
+
+    # Draw the rows bottom up
+    set y 0.0
+    set spans {}
+    foreach {entries kind} [list $mirror n $nmos n $pmos p] {
+        lassign [dac_row $entries $y $kind $joins] right top buses
+        foreach net [dict keys $buses] {
+            dict lappend spans $net [dict get $buses $net]
+        }
+        set y [expr {$top + 3.0}]
+    }
+
+    # Run the joins on metal 5 between the rows that use them
+    foreach net $shared {
+        if {![dict exists $spans $net]} continue
+        set x [dict get $joins $net]
+        set levels [dict get $spans $net]
+        set low [expr {[tcl::mathfunc::min {*}$levels] - 0.05}]
+        set high [expr {[tcl::mathfunc::max {*}$levels] + 0.45}]
+        if {$net eq "E"} {
+            set high [expr {$high + 2.0}]
+        }
+        rect m5 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $high
+        pin $net m5 [expr {$x - 0.25}] [expr {$high - 0.5}] [expr {$x + 0.25}] $high
+    }
+    set dac(joins) $joins
+    set dac(spans) $spans
+}
+
 # Write one cell with its devices
 proc write_cell {cell} {
     global build
@@ -664,6 +911,8 @@ if {[catch {
     write_cell kokum_pair
     draw_var
     write_cell kokum_var
+    draw_dac
+    write_cell kokum_dac
     draw_core
     write_cell kokum_core
 } message]} {
