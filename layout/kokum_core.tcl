@@ -584,7 +584,7 @@ proc acosh {x} {
 
 # Core: bank column at the bottom, varactor and pair above it at the coil end of the spines
 proc draw_core {} {
-    global unit bank build
+    global unit bank dac build
     load kokum_core
     lassign $unit(spine) inside outside
     set rail [expr {-[rail_x VDD]}]
@@ -596,6 +596,28 @@ proc draw_core {} {
     set pair_y [expr {$var_y + 3.6 + 0.6 + 12.0}]
     place kokum_pair xpair 0 $pair_y
     set top [expr {$pair_y + 5.5}]
+
+    # Place the DAC left of the bank with its E join under the tail plate
+    set levels {}
+    dict for {net spans} $dac(spans) {
+        lappend levels {*}$spans
+    }
+    set dac_x [expr {-38.0 - [dict get $dac(joins) E]}]
+    set dac_y [expr {$pair_y - 15.0 - [tcl::mathfunc::max {*}$levels]}]
+    place kokum_dac xdac $dac_x $dac_y
+    set e_top [expr {$pair_y - 12.1}]
+    set e_low [expr {$dac_y + [tcl::mathfunc::max {*}[dict get $dac(spans) E]]}]
+    rect m5 -38.25 $e_low -37.75 $e_top
+    via -38.35 [expr {$e_top - 0.7}] -37.65 $e_top 5 6
+    rect m6 -38.85 [expr {$e_top - 1.2}] -37.15 [expr {$pair_y - 9.0}]
+
+    # Feed the DAC from the bank's rails
+    foreach net {VSS VDD} {
+        set y [expr {$dac_y + [lindex [dict get $dac(spans) $net] 0]}]
+        set x [rail_x $net]
+        rect m4 [expr {$dac_x + [dict get $dac(joins) $net]}] $y [expr {$x + 0.25}] [expr {$y + 0.4}]
+        via [expr {$x - 0.2}] [expr {$y + 0.05}] [expr {$x + 0.2}] [expr {$y + 0.35}] 3 4
+    }
 
     # Run the spines between the blocks
     rect m7 [expr {-$outside}] [expr {$bank(top) - 1.0}] [expr {-$inside}] [expr {$pair_y - 12.0}]
@@ -617,6 +639,11 @@ proc draw_core {} {
     pin VTUNE m2 -1.0 [expr {$var_y - 1.6}] 1.0 [expr {$var_y - 1.3}]
     foreach {bit y} $bank(rows) {
         pin B$bit m4 [expr {$bank(drive_x) - 0.2}] [expr {$y + 4.0}] $bank(drive_x) [expr {$y + 4.4}]
+    }
+    foreach net {IREF EN T3 T2 T1 T0 NBIAS} {
+        set x [expr {$dac_x + [dict get $dac(joins) $net]}]
+        set y [expr {$dac_y + [tcl::mathfunc::max {*}[dict get $dac(spans) $net]] + 0.45}]
+        pin $net m5 [expr {$x - 0.25}] [expr {$y - 0.5}] [expr {$x + 0.25}] $y
     }
     pin VDD m3 [expr {-$rail - 0.25}] [expr {$var_y - 2.0}] [expr {-$rail + 0.25}] [expr {$var_y - 1.0}]
     pin VSS m3 [expr {$rail - 0.25}] [expr {$var_y - 2.0}] [expr {$rail + 0.25}] [expr {$var_y - 1.0}]
@@ -880,9 +907,6 @@ proc draw_dac {} {
         set levels [dict get $spans $net]
         set low [expr {[tcl::mathfunc::min {*}$levels] - 0.05}]
         set high [expr {[tcl::mathfunc::max {*}$levels] + 0.45}]
-        if {$net eq "E"} {
-            set high [expr {$high + 2.0}]
-        }
         rect m5 [expr {$x - 0.25}] $low [expr {$x + 0.25}] $high
         pin $net m5 [expr {$x - 0.25}] [expr {$high - 0.5}] [expr {$x + 0.25}] $high
     }
