@@ -33,8 +33,7 @@ set bank(drive_x)   -26.0
 set bank(drive_pitch) 5.8
 set bank(row_pitch) 10.0
 
-# DAC floorplan: mirror unit width from the table above, gaps and bus pitch in um
-set dac(unit_w)  80.0
+# DAC floorplan: gap between devices and bus pitch in um
 set dac(gap)     2.0
 set dac(bus)     0.8
 
@@ -82,14 +81,6 @@ proc pin {name layer x1 y1 x2 y2} {
 # Horizontal rhigh with its body from x to the right, centred on y
 proc resistor {cell name x y width} {
     place $cell $name $x [expr {$y + $width / 2.0}] 90
-}
-
-# Return the left and right contact heads of a horizontal rhigh as boxes
-proc heads {x y width length} {
-    set low [expr {$y - $width / 2.0 + 0.02}]
-    set high [expr {$y + $width / 2.0 - 0.02}]
-    list [list [expr {$x - 0.41}] $low [expr {$x - 0.15}] $high] \
-         [list [expr {$x + $length + 0.15}] $low [expr {$x + $length + 0.41}] $high]
 }
 
 # SSAP bank unit
@@ -219,7 +210,7 @@ proc draw_ssap {} {
 }
 
 # Place a MOS PCell and open its terminals on metal 2: sources at the bottom, drains across
-# the middle, gates joined by a poly bar on top. Returns the strap centres {source drain gate}.
+# the middle, gates joined by a poly bar on top. Returns the heights of the three straps.
 proc mos {cell name x y finger ng length} {
     place $cell $name $x $y
     set pitch [expr {$length + 0.38}]
@@ -838,6 +829,8 @@ proc draw_dac {} {
     global dac device
     load kokum_dac
     set devices [read_dac]
+    array set unit [lrange $device(dac_unit) 1 end]
+    set unit_w [string map {u {}} $unit(w)]
 
     # Split the schematic into mirror branches, NMOS and PMOS rows
     set branches {}
@@ -847,7 +840,7 @@ proc draw_dac {} {
         lassign $entry name model drain gate source w l ng
         set cell dac_$name
         if {$model eq "sg13_lv_nmos" && $gate eq "NBIAS" && $drain ne "NBIAS"} {
-            lappend branches $drain [expr {round($w / $dac(unit_w))}]
+            lappend branches $drain [expr {round($w / $unit_w)}]
         } elseif {$model eq "rhigh"} {
             lappend nmos [list $cell $name $l 0 $l $source $drain {}]
         } elseif {$model eq "sg13_lv_nmos"} {
@@ -856,7 +849,6 @@ proc draw_dac {} {
             lappend pmos [list $cell $name [expr {$w / $ng}] $ng $l $source $drain $gate]
         }
     }
-    array set unit [lrange $device(dac_unit) 1 end]
     set finger [expr {[string map {u {}} $unit(w)] / $unit(ng)}]
     set length [string map {u {}} $unit(l)]
     set order [centred_order [lsort -stride 2 -index 1 -integer -decreasing $branches]]
