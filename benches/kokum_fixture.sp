@@ -53,6 +53,7 @@ inoise xdut.tp xdut.tn dc 0 trrandom(2 5p 0 3u 0)
 .control
 altermod xdut.xcore.xpair.xq1:npn13g2_nx_vbic qco=0
 altermod xdut.xcore.xpair.xq2:npn13g2_nx_vbic qco=0
+altermod xdut.xcore.xdac.xqd:npn13g2_nx_vbic qco=0
 altermod xdut.xcore.xbank.xb4u0.xq1:npn13g2_nx_vbic qco=0
 altermod xdut.xcore.xbank.xb4u0.xq2:npn13g2_nx_vbic qco=0
 altermod xdut.xcore.xbank.xb4u0.xq3:npn13g2_nx_vbic qco=0
