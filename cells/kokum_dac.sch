@@ -16,12 +16,12 @@ C {iopin.sym} -400 -450 0 1 {name=p8 lab=NBIAS}
 C {iopin.sym} -400 -420 0 1 {name=p9 lab=VDD}
 C {iopin.sym} -400 -390 0 1 {name=p10 lab=VSS}
 T {Reference and NBIAS driver} 0 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MREF l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MREF l=0.5u w=18u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=IREF}
 C {lab_pin.sym} 20 -270 0 1 {name=l2 lab=VSS}
 C {lab_pin.sym} -20 -300 0 0 {name=l3 lab=IREF}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=VSS}
-T {reference diode at IREF, 2.5 uA/um} 40 -265 0 0 0.2 0.2 {}
+T {reference diode at IREF, 2.8 uA/um, the density of MD} 40 -265 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 300 -300 0 0 {name=RF w=0.5e-6 l=20e-6 model=rhigh body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 -330 0 0 {name=l5 lab=IREF}
 C {lab_pin.sym} 300 -270 0 0 {name=l6 lab=NBIAS}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 1520 -330 0 1 {name=l20 lab=PD}
 C {lab_pin.sym} 1480 -300 0 0 {name=l21 lab=ENB}
 C {lab_pin.sym} 1520 -300 0 1 {name=l22 lab=VDD}
 T {EN gate of the driver current, 40 mV drop} 1540 -265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -300 0 0 {name=MD l=0.5u w=1600u ng=320 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -300 0 0 {name=MD l=0.5u w=1440u ng=288 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -330 0 1 {name=l23 lab=Y}
 C {lab_pin.sym} 1820 -270 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 1780 -300 0 0 {name=l25 lab=NBIAS}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 2120 -300 0 1 {name=l30 lab=VSS}
 T {closes MD as a diode while EN is high} 2140 -265 0 0 0.2 0.2 {}
 T {MD drives NBIAS from about 30 Ohm while EN is high, so a step of the mirror drains settles in under a nanosecond.} 0 -400 0 0 0.2 0.2 {}
 T {While EN is low, SP and SN open and MREF holds NBIAS through RF at the same density.} 0 -380 0 0 0.2 0.2 {}
-T {Mirror units: one unit is 80 um against the 20 um reference, 4 x 50 uA = 200 uA} 0 -100 0 0 0.2 0.2 {}
+T {Mirror units: one unit is 80 um against the 18 um reference, 4 x 50 uA = 200 uA} 0 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MF l=0.5u w=960u ng=192 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l31 lab=XF}
 C {lab_pin.sym} 20 230 0 1 {name=l32 lab=VSS}

@@ -22,7 +22,7 @@ if not devices:
     sys.exit(f"devices: no device table in {script}")
 
 # Add every MOS device and resistor of the DAC's schematic, which the layout follows
-models = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rhigh": "rhigh"}
+models = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rhigh": "rhigh", "npn13G2": "npn13G2"}
 netlist = globals().get("netlist", "build/netlist/kokum_core.spice")
 inside = False
 with open(netlist) as source:
@@ -39,8 +39,8 @@ with open(netlist) as source:
             if model is None:
                 continue
             params = dict(word.split("=", 1) for word in words if "=" in word)
-            keep = {key: params[key] for key in ("w", "l", "ng") if key in params}
-            for key in ("w", "l"):
+            keep = {key: params[key] for key in ("w", "l", "ng", "Nx") if key in params}
+            for key in ("w", "l") if "w" in keep else ():
                 value = keep[key].replace("e-6", "u")
                 keep[key] = value if value.endswith("u") else value + "u"
             devices.append(("dac_" + words[0].lower(), models[model], keep))

@@ -6,11 +6,11 @@ set device(ssap_cap)   {cmim w 2.3u l 2.3u}
 set device(ssap_rbase) {rhigh w 1u l 1.9u}
 set device(ssap_rbias) {rhigh w 0.5u l 10u}
 set device(pair_npn)    {npn13G2 Nx 6}
-set device(pair_couple) {cmim w 6u l 6u}
+set device(pair_couple) {cmim w 8u l 8u}
 set device(pair_bias)   {rhigh w 0.5u l 2u}
 set device(pair_tail)   {cmim w 20u l 20u}
-set device(var_cap)     {cmim w 5u l 5u}
-set device(var_pmos)    {pmos w 2.9u l 0.5u ng 2}
+set device(var_cap)     {cmim w 6.5u l 6.5u}
+set device(var_pmos)    {pmos w 5.2u l 0.5u ng 4}
 set device(dac_unit)    {nmos w 80u l 0.5u ng 16}
 set device(drive_p_in)  {pmos w 2u l 0.13u ng 1}
 set device(drive_n_in)  {nmos w 1u l 0.13u ng 1}
@@ -453,8 +453,8 @@ proc draw_pair {} {
     rect m7 $inside -12.3 $outside 5.5
 
     # Coupling plates under the opposite spines
-    place pair_couple c2 -11.5 -10.5
-    place pair_couple c1 5.5 -10.5
+    place pair_couple c2 -11.5 -13.0
+    place pair_couple c1 5.5 -13.0
     foreach x {-9.5 7.5} {
         via $x -8.5 [expr {$x + 2.0}] -6.5 6 7
     }
@@ -503,36 +503,34 @@ proc draw_var {} {
     set inner $unit(res_end)
 
     # Place plates under the spines and the PMOS varactors between them
-    place var_cap c1 -11.0 -2.0
-    place var_cap c2 6.0 -2.0
-    foreach x {-9.5 7.5} {
+    place var_cap c1 -13.0 -2.0
+    place var_cap c2 6.5 -2.0
+    foreach x {-10.75 8.75} {
         via $x -0.5 [expr {$x + 2.0}] 1.5 6 7
     }
-    mos var_pmos m1 -4.2 -1.0 1.45 2 0.5
-    mos var_pmos m2 2.14 -1.0 1.45 2 0.5
+    mos var_pmos m1 -4.5 -1.0 1.3 4 0.5
+    mos var_pmos m2 0.68 -1.0 1.3 4 0.5
 
     # Tie sources and drains to VTUNE
-    rect m2 -4.3 -1.6 -2.04 -0.125
-    rect m2 2.04 -1.6 4.3 -0.125
-    rect m2 -2.1 -1.6 2.1 -1.3
+    rect m2 -4.6 -1.6 -0.58 -0.125
+    rect m2 0.58 -1.6 4.6 -0.125
+    rect m2 -0.6 -1.6 0.6 -1.3
 
     # Gates to the bottom plates
-    rect m2 -5.25 0.65 -3.46 0.95
-    via -5.2 0.7 -4.8 0.9 2 5
-    rect m5 -5.6 0.65 -4.75 0.95
-    rect m2 2.58 0.65 5.25 0.95
-    via 4.8 0.7 5.2 0.9 2 5
-    rect m5 4.75 0.65 5.6 0.95
+    rect m2 -6.55 0.5 -3.76 0.8
+    via -6.5 0.55 -6.1 0.75 2 5
+    rect m2 1.12 0.5 6.55 0.8
+    via 6.1 0.55 6.5 0.75 2 5
 
     # Well and its tie to VDD
-    rect nwell -4.7 -2.7 4.7 1.3
-    rect nsd -4.3 -2.4 4.3 -1.95
-    rect nsc -4.2 -2.25 4.2 -2.09
-    rect m1 -4.25 -2.35 4.25 -1.99
+    rect nwell -5.0 -2.7 5.0 1.3
+    rect nsd -4.6 -2.4 4.6 -1.95
+    rect nsc -4.5 -2.25 4.5 -2.09
+    rect m1 -4.55 -2.35 4.55 -1.99
     foreach x {-3.0 0.0 3.0} {
         via $x -2.32 [expr {$x + 0.4}] -2.02 1 2
     }
-    rect m2 -26.15 -2.4 4.25 -2.0
+    rect m2 -26.15 -2.4 4.55 -2.0
     rect m2 -26.15 -2.4 -25.65 -0.69
 
     # Bias resistors as in the bank unit, without the base row
@@ -584,7 +582,7 @@ proc draw_core {} {
     place kokum_bank xbank 0 0
     set var_y [expr {$bank(top) + 3.5}]
     place kokum_var xvar 0 $var_y
-    set pair_y [expr {$var_y + 3.6 + 0.6 + 12.0}]
+    set pair_y [expr {$var_y + 5.1 + 1.0 + 13.1}]
     place kokum_pair xpair 0 $pair_y
     set top [expr {$pair_y + 5.5}]
 
@@ -688,9 +686,13 @@ proc read_dac {} {
                     set param($key) [string map {e-6 {} u {}} $value]
                 }
             }
-            set model [lsearch -inline -regexp $words {^(sg13_lv_[np]mos|rhigh)$}]
+            set model [lsearch -inline -regexp $words {^(sg13_lv_[np]mos|rhigh|npn13G2)$}]
             set ng [expr {[info exists param(ng)] ? $param(ng) : 1}]
             lassign [lrange $words 1 3] drain gate source
+            if {$model eq "npn13G2"} {
+                lappend devices [list $first $model $drain $gate $source $param(Nx) 0 0]
+                continue
+            }
             if {$model eq "rhigh"} {
                 set source $gate
                 set gate ""
@@ -741,7 +743,32 @@ proc dac_row {entries y kind joins} {
 
     foreach entry $entries {
         lassign $entry cell name finger ng length source drain gate
-        if {$ng == 0} {
+        if {$ng < 0} {
+            set ox [expr {$x + 3.35}]
+            set oy [expr {$y + 3.5}]
+            place $cell $name $ox $oy
+
+            # Base out to the left, collector to the right, emitter straight up
+            rect m1 [expr {$ox - 2.45}] [expr {$oy - 1.26}] [expr {$ox - 0.9}] [expr {$oy - 1.02}]
+            via [expr {$ox - 2.4}] [expr {$oy - 1.24}] [expr {$ox - 2.2}] [expr {$oy - 1.04}] 1 2
+            rect m1 [expr {$ox + 2.7}] [expr {$oy + 1.02}] [expr {$ox + 3.9}] [expr {$oy + 1.46}]
+            via [expr {$ox + 3.6}] [expr {$oy + 1.14}] [expr {$ox + 3.8}] [expr {$oy + 1.34}] 1 2
+
+            # Contact the ring along the top
+            rect psc [expr {$ox - 2.3}] [expr {$oy + 3.25}] [expr {$ox + 4.15}] [expr {$oy + 3.41}]
+            rect m1 [expr {$ox - 2.4}] [expr {$oy + 3.15}] [expr {$ox + 4.25}] [expr {$oy + 3.51}]
+            via [expr {$ox + 2.2}] [expr {$oy + 3.2}] [expr {$ox + 2.4}] [expr {$oy + 3.45}] 1 2
+
+            # Grow the landing pads to the least Metal2 area
+            foreach {px py} {-2.45 -1.29 3.55 1.09 2.15 3.15} {
+                rect m2 [expr {$ox + $px}] [expr {$oy + $py}] [expr {$ox + $px + 0.3}] [expr {$oy + $py + 0.6}]
+            }
+            lappend stubs $gate [expr {$ox - 2.3}] [expr {$oy - 1.29}]
+            lappend stubs $drain [expr {$ox + 3.7}] [expr {$oy + 1.09}]
+            lappend stubs $source [expr {$ox + 0.9}] [expr {$oy - 0.3}]
+            lappend stubs VSS [expr {$ox + 2.3}] [expr {$oy + 3.15}]
+            set width 8.55
+        } elseif {$ng == 0} {
             place $cell $name [expr {$x + 0.6}] $y
             set left [expr {$x + 0.6}]
             via [expr {$left + 0.05}] [expr {$y - 0.38}] [expr {$left + 0.45}] [expr {$y - 0.18}] 1 2
@@ -832,21 +859,26 @@ proc draw_dac {} {
     array set unit [lrange $device(dac_unit) 1 end]
     set unit_w [string map {u {}} $unit(w)]
 
-    # Split the schematic into mirror branches, NMOS and PMOS rows
+    # Split the schematic into mirror branches of whole units, NMOS and PMOS rows
+    set unit_ng $unit(ng)
+    set unit_l [string map {u {}} $unit(l)]
     set branches {}
     set nmos {}
     set pmos {}
     foreach entry $devices {
         lassign $entry name model drain gate source w l ng
         set cell dac_$name
-        if {$model eq "sg13_lv_nmos" && $gate eq "NBIAS" && $drain ne "NBIAS"} {
-            lappend branches $drain [expr {round($w / $unit_w)}]
+        if {$model eq "sg13_lv_nmos" && $gate eq "NBIAS" && $drain ne "NBIAS"
+                && $l == $unit_l && $ng % $unit_ng == 0 && abs($w / $ng - $unit_w / $unit_ng) < 1e-6} {
+            lappend branches $drain [expr {$ng / $unit_ng}]
+        } elseif {$model eq "npn13G2"} {
+            lappend nmos [list $cell $name 7.3 -1 0 $source $drain $gate]
         } elseif {$model eq "rhigh"} {
             lappend nmos [list $cell $name $l 0 $l $source $drain {}]
         } elseif {$model eq "sg13_lv_nmos"} {
-            lappend nmos [list $cell $name [expr {$w / $ng}] $ng $l $source $drain $gate]
+            lappend nmos [list $cell $name [expr {double($w) / $ng}] $ng $l $source $drain $gate]
         } else {
-            lappend pmos [list $cell $name [expr {$w / $ng}] $ng $l $source $drain $gate]
+            lappend pmos [list $cell $name [expr {double($w) / $ng}] $ng $l $source $drain $gate]
         }
     }
     set finger [expr {[string map {u {}} $unit(w)] / $unit(ng)}]
@@ -860,16 +892,19 @@ proc draw_dac {} {
     lappend mirror [list dac_unit dummy1 $finger $unit(ng) $length VSS VSS VSS]
     puts "layout: DAC mirror [llength $order] units, [llength $nmos] NMOS, [llength $pmos] PMOS; order $order"
 
-    # Joins for nets shared between rows or brought out, right of the widest row
-    set shared {VSS VDD NBIAS IREF EN ENB GF}
-    foreach {net count} $branches {
-        lappend shared $net
+    # Joins for ports and for nets used by more than one row, right of the widest row
+    set shared {VSS VDD NBIAS IREF EN T3 T2 T1 T0}
+    set row_nets [list [dict keys $branches]]
+    foreach entries [list $nmos $pmos] {
+        lappend row_nets [concat {*}[lmap entry $entries {lrange $entry 5 7}]]
     }
-    foreach entry [concat $nmos $pmos] {
-        foreach net [lrange $entry 5 7] {
-            if {[regexp {^(T|N|G)\d$} $net] && [lsearch -exact $shared $net] < 0} {
-                lappend shared $net
-            }
+    foreach net [lsort -unique [concat {*}$row_nets]] {
+        set count 0
+        foreach nets $row_nets {
+            incr count [expr {[lsearch -exact $nets $net] >= 0}]
+        }
+        if {$count > 1 && $net ni $shared && $net ni {"" E}} {
+            lappend shared $net
         }
     }
     lappend shared E
