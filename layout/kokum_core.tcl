@@ -22,10 +22,12 @@ set unit(pitch)   7.11
 set unit(npn_x)   {-10.05 -3.35 3.35 10.05}
 set unit(res_end) -14.59
 set unit(half)    27.0
-set unit(spine)   {1.0 20.0}
+set unit(spine)   {3.5 16.5}
 
 # Bank floorplan: slot of each unit from the centre, rails and driver rows in um
 set bank(slots)     31
+set bank(lower)     16
+set bank(band)      29.6
 set bank(rail)      {VDD VSS SEL0 SEL1 SEL2 SEL3 SEL4}
 set bank(rail_x)    -27.8
 set bank(rail_step) 1.0
@@ -321,13 +323,20 @@ proc rail_x {name} {
     expr {$bank(rail_x) - $bank(rail_step) * [lsearch $bank(rail) $name]}
 }
 
-# Switched-capacitor bank: one column of units about its centre, drivers below
+# Centre of a bank slot; the upper slots sit above a band that holds the pair and the varactor
+proc slot_y {slot} {
+    global unit bank
+    set middle [expr {($bank(slots) - 1) / 2}]
+    expr {($slot - $middle) * $unit(pitch) + ($slot >= $bank(lower) ? $bank(band) : 0.0)}
+}
+
+# Switched-capacitor bank: one column of units split at its centre for the feed, drivers below
 proc draw_bank {} {
     global unit bank
     load kokum_bank
     set middle [expr {($bank(slots) - 1) / 2}]
-    set bottom [expr {-$middle * $unit(pitch) - 3.33}]
-    set top [expr {$middle * $unit(pitch) + 3.78}]
+    set bottom [expr {[slot_y 0] - 3.33}]
+    set top [expr {[slot_y [expr {$bank(slots) - 1}]] + 3.78}]
     set strap [expr {$bottom - 1.0}]
     set rows {}
     for {set bit 4} {$bit >= 0} {incr bit -1} {
@@ -336,13 +345,12 @@ proc draw_bank {} {
     set lowest [lindex $rows end]
     set bank(rows) $rows
     set bank(top) $top
-    set bank(far) [expr {-$middle * $unit(pitch) + 0.15}]
 
     # Stack the units
     set count {0 0 0 0 0}
     for {set slot 0} {$slot < $bank(slots)} {incr slot} {
         set bit [slot_bit $slot]
-        set y [expr {($slot - $middle) * $unit(pitch)}]
+        set y [slot_y $slot]
         place kokum_ssap b${bit}u[lindex $count $bit] 0 $y
         lset count $bit [expr {[lindex $count $bit] + 1}]
 
@@ -437,11 +445,10 @@ proc draw_pair {} {
         }
     }
 
-    # Join the emitters and lift E to the tail plate
-    rect m2 -3.9 -0.6 3.9 0.6
-    via -1.2 -0.4 1.2 0.4 2 6
-    rect m6 -1.7 -3.3 1.7 0.9
-    rect m6 -23.0 -3.3 1.7 -1.5
+    # Join the emitters and run E to the tail plate on metal 2, far below the TP spine
+    rect m2 -20.6 -0.6 3.9 0.6
+    via -20.6 -0.5 -19.4 0.5 2 6
+    rect m6 -22.6 -1.0 -19.0 1.0
 
     # Ring ties run to the VSS rail
     set rail [expr {-[rail_x VDD]}]
@@ -488,7 +495,7 @@ proc draw_pair {} {
     rect m3 -22.0 3.15 -17.3 3.55
 
     # Label the ports
-    pin E m6 -21.0 -3.3 -19.0 -1.5
+    pin E m6 -21.0 -0.9 -19.5 0.9
     pin VB m1 -0.5 -8.85 0.5 -8.15
     pin TP m7 -12.0 3.0 -5.0 5.0
     pin TN m7 5.0 3.0 12.0 5.0
@@ -578,13 +585,15 @@ proc draw_core {} {
     lassign $unit(spine) inside outside
     set rail [expr {-[rail_x VDD]}]
 
-    # Stack the blocks along the axis
+    # Place the pair and the varactor in the band at the bank's centre
     place kokum_bank xbank 0 0
-    set var_y [expr {$bank(top) + 3.5}]
-    place kokum_var xvar 0 $var_y
-    set pair_y [expr {$var_y + 5.1 + 1.0 + 13.1}]
+    set low_y [slot_y [expr {$bank(lower) - 1}]]
+    set high_y [slot_y $bank(lower)]
+    set pair_y [expr {$low_y + 18.4}]
     place kokum_pair xpair 0 $pair_y
-    set top [expr {$pair_y + 5.5}]
+    set var_y [expr {$pair_y + 9.2}]
+    place kokum_var xvar 0 $var_y
+    set feed_y [expr {$pair_y + 3.0}]
 
     # Place the DAC left of the bank with its E join under the tail plate
     set levels {}
@@ -608,22 +617,20 @@ proc draw_core {} {
         via [expr {$x - 0.2}] [expr {$y + 0.05}] [expr {$x + 0.2}] [expr {$y + 0.35}] 3 4
     }
 
-    # Run the spines between the blocks
-    rect m7 [expr {-$outside}] [expr {$bank(top) - 1.0}] [expr {-$inside}] [expr {$pair_y - 12.0}]
-    rect m7 $inside [expr {$bank(top) - 1.0}] $outside [expr {$pair_y - 12.0}]
+    # Close the spines across the band
+    rect m7 [expr {-$outside}] $low_y [expr {-$inside}] $high_y
+    rect m7 $inside $low_y $outside $high_y
 
-    # Carry VDD and VSS up to the varactor and the pair
-    rect m3 [expr {-$rail - 0.25}] [expr {$bank(top) - 1.0}] [expr {-$rail + 0.25}] [expr {$var_y - 0.64}]
+    # Tap the varactor's VDD and VSS from the bank's rails
     rect m2 [expr {-$rail - 0.3}] [expr {$var_y - 1.19}] -26.15 [expr {$var_y - 0.69}]
     via [expr {-$rail - 0.2}] [expr {$var_y - 1.14}] [expr {-$rail + 0.2}] [expr {$var_y - 0.74}] 2 3
-    rect m3 [expr {$rail - 0.25}] [expr {$bank(top) - 1.0}] [expr {$rail + 0.25}] [expr {$pair_y - 16.0}]
     rect m2 26.15 [expr {$var_y - 1.19}] [expr {$rail + 0.3}] [expr {$var_y - 0.69}]
     via [expr {$rail - 0.2}] [expr {$var_y - 1.14}] [expr {$rail + 0.2}] [expr {$var_y - 0.74}] 2 3
 
     # Label the ports
-    pin TP m7 [expr {-$outside}] [expr {$top - 2.0}] [expr {-$inside}] $top
-    pin TN m7 $inside [expr {$top - 2.0}] $outside $top
-    pin E m6 -21.0 [expr {$pair_y - 3.3}] -19.0 [expr {$pair_y - 1.5}]
+    pin TP m7 [expr {-$outside}] [expr {$feed_y - 1.0}] [expr {-$inside}] [expr {$feed_y + 1.0}]
+    pin TN m7 $inside [expr {$feed_y - 1.0}] $outside [expr {$feed_y + 1.0}]
+    pin E m6 -21.0 [expr {$pair_y - 0.9}] -19.5 [expr {$pair_y + 0.9}]
     pin VB m1 -0.5 [expr {$pair_y - 8.85}] 0.5 [expr {$pair_y - 8.15}]
     pin VTUNE m2 -1.0 [expr {$var_y - 1.6}] 1.0 [expr {$var_y - 1.3}]
     foreach {bit y} $bank(rows) {
@@ -639,24 +646,33 @@ proc draw_core {} {
 
     # Loop inductance of the spines as a two-wire line, L = (mu0/pi) len acosh(d/w),
     # with d the centre spacing and w the width of each spine
-    set feed [expr {$top - $bank(top)}]
-    set spine [expr {$bank(top) - $bank(far)}]
     set spacing [expr {$inside + $outside}]
     set width [expr {$outside - $inside}]
     set per_um [expr {0.4 * [acosh [expr {double($spacing) / $width}]]}]
-    set far [expr {$per_um * ($feed + $spine)}]
+    set lengths [list \
+        lower [expr {$feed_y - $low_y}] [expr {$low_y - [slot_y 0]}] \
+        upper [expr {$high_y - $feed_y}] [expr {[slot_y [expr {$bank(slots) - 1}]] - $high_y}]]
 
-    # The units load the spine evenly, so it counts a third in series with the bank
-    set series [expr {$per_um * ($feed + $spine / 3.0)}]
-    foreach name {TP TN} {
-        puts [format "layout: %s feed %.1f um, spine %.1f um" $name $feed $spine]
+    # Each branch is loaded evenly by its units, so its spine counts a third; the branches are in parallel
+    set far 0.0
+    set inverse 0.0
+    foreach {branch feed spine} $lengths {
+        set far [expr {max($far, $per_um * ($feed + $spine))}]
+        set inverse [expr {$inverse + 1.0 / ($per_um * ($feed + $spine / 3.0))}]
+        foreach name {TP TN} {
+            puts [format "layout: %s %s feed %.1f um, spine %.1f um" $name $branch $feed $spine]
+        }
     }
+    set series [expr {1.0 / $inverse}]
     puts [format "layout: spines d %.1f um, w %.1f um, %.3f pH/um" $spacing $width $per_um]
     puts [format "layout: loop inductance to the farthest unit %.1f pH, in series with the bank %.1f pH" $far $series]
     set file [open [file join $build layout kokum_wiring.sp] w]
     puts $file "* KOKUM tank wiring, generated by layout/kokum_core.tcl from the drawn spines"
-    puts $file [format "* feed %.1f um, spine %.1f um, spines %.1f um wide at %.1f um" $feed $spine $width $spacing]
-    puts $file [format "* (mu0/pi) len acosh(d/w): %.1f pH to the farthest unit, %.1f pH with the spine at a third" $far $series]
+    foreach {branch feed spine} $lengths {
+        puts $file [format "* %s branch: feed %.1f um, spine %.1f um" $branch $feed $spine]
+    }
+    puts $file [format "* spines %.1f um wide at %.1f um, (mu0/pi) len acosh(d/w) = %.3f pH/um" $width $spacing $per_um]
+    puts $file [format "* %.1f pH to the farthest unit; written: each branch's feed plus a third of its spine, branches in parallel, %.1f pH" $far $series]
     puts $file ""
     puts $file ".subckt kokum_wiring TPC TNC TP TN"
     puts $file [format "lp TPC TP %.2fp" [expr {$series / 2.0}]]
