@@ -35,9 +35,10 @@ set bank(drive_x)   -26.0
 set bank(drive_pitch) 5.8
 set bank(row_pitch) 10.0
 
-# DAC floorplan: gap between devices and bus pitch in um
+# DAC floorplan: gap between devices and bus pitch in um, rows of the mirror array
 set dac(gap)     2.0
 set dac(bus)     0.8
+set dac(rows)    5
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build]
@@ -862,12 +863,30 @@ proc dac_row {entries y kind joins} {
     list $right [expr {$channel + $dac(bus) * [llength $nets]}] $buses
 }
 
+# Width of a row that dac_row draws
+proc row_width {entries} {
+    global dac
+    set x 0.0
+    foreach entry $entries {
+        lassign $entry cell name finger ng length
+        if {$ng < 0} {
+            set x [expr {$x + 8.55}]
+        } elseif {$ng == 0} {
+            set x [expr {$x + 1.7}]
+        } else {
+            set x [expr {$x + 0.3 + $ng * ($length + 0.38)}]
+        }
+        set x [expr {$x + $dac(gap)}]
+    }
+    expr {$x - $dac(gap) + 1.0}
+}
+
 # Drop a metal 2 to metal 3 via where a stub meets its pad
 proc via2_at {x y} {
     via [expr {$x - 0.1}] [expr {$y + 0.05}] [expr {$x + 0.1}] [expr {$y + 0.25}] 2 3
 }
 
-# Tail DAC: mirror units in one centred row with dummies, then NMOS and PMOS rows
+# Tail DAC: mirror units in a common-centroid array with dummies, then NMOS and PMOS rows
 proc draw_dac {} {
     global dac device
     load kokum_dac
@@ -900,16 +919,53 @@ proc draw_dac {} {
     set finger [expr {[string map {u {}} $unit(w)] / $unit(ng)}]
     set length [string map {u {}} $unit(l)]
     set order [centred_order [lsort -stride 2 -index 1 -integer -decreasing $branches]]
-    set mirror [list [list dac_unit dummy0 $finger $unit(ng) $length VSS VSS VSS]]
-    set index 0
-    foreach net $order {
-        lappend mirror [list dac_unit u[incr index] $finger $unit(ng) $length VSS $net NBIAS]
+
+    # Fill a grid about its centre: cells that mirror through the centre take the same branch,
+    # nearer pairs first in the interleaved order, so every branch shares one centroid
+    set units [llength $order]
+    set rows $dac(rows)
+    set columns [expr {($units + $rows - 1) / $rows}]
+    set pairs {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set other [expr {($rows - 1 - $row) * $columns + $columns - 1 - $column}]
+            set cell [expr {$row * $columns + $column}]
+            if {$cell < $other} {
+                set distance [expr {hypot($row - ($rows - 1) / 2.0, $column - ($columns - 1) / 2.0)}]
+                lappend pairs [list $distance $cell $other]
+            }
+        }
     }
-    lappend mirror [list dac_unit dummy1 $finger $unit(ng) $length VSS VSS VSS]
-    puts "layout: DAC mirror [llength $order] units, [llength $nmos] NMOS, [llength $pmos] PMOS; order $order"
+    set pairs [lsort -real -index 0 $pairs]
+    set half [expr {$units / 2}]
+    set grid [lrepeat [expr {$rows * $columns}] VSS]
+    foreach pair [lrange $pairs 0 [expr {$half - 1}]] net [lrange $order end-[expr {$half - 1}] end] {
+        lset grid [lindex $pair 1] $net
+        lset grid [lindex $pair 2] $net
+    }
+    if {$units % 2} {
+        lset grid [expr {$rows * $columns / 2}] [lindex $order $half]
+    }
+
+    # One dummy at each end of every row
+    set mirror_rows {}
+    set index 0
+    for {set row 0} {$row < $rows} {incr row} {
+        set entries [list [list dac_unit dummy${row}l $finger $unit(ng) $length VSS VSS VSS]]
+        foreach net [lrange $grid [expr {$row * $columns}] [expr {($row + 1) * $columns - 1}]] {
+            set gate [expr {$net eq "VSS" ? "VSS" : "NBIAS"}]
+            lappend entries [list dac_unit u[incr index] $finger $unit(ng) $length VSS $net $gate]
+        }
+        lappend entries [list dac_unit dummy${row}r $finger $unit(ng) $length VSS VSS VSS]
+        lappend mirror_rows $entries
+    }
+    puts "layout: DAC mirror $units units in $rows x $columns, [llength $nmos] NMOS, [llength $pmos] PMOS"
+    for {set row [expr {$rows - 1}]} {$row >= 0} {incr row -1} {
+        puts "layout: DAC row $row: [lrange $grid [expr {$row * $columns}] [expr {($row + 1) * $columns - 1}]]"
+    }
 
     # Joins for ports and for nets used by more than one row, right of the widest row
-    set shared {VSS VDD NBIAS IREF EN T3 T2 T1 T0}
+    set shared [concat {VSS VDD NBIAS IREF EN T3 T2 T1 T0} [dict keys $branches]]
     set row_nets [list [dict keys $branches]]
     foreach entries [list $nmos $pmos] {
         lappend row_nets [concat {*}[lmap entry $entries {lrange $entry 5 7}]]
@@ -924,7 +980,11 @@ proc draw_dac {} {
         }
     }
     lappend shared E
-    set width [expr {[llength $mirror] * (0.3 + $unit(ng) * ($length + 0.38) + $dac(gap)) + 2.0}]
+    set width 0.0
+    foreach entries [concat $mirror_rows [list $nmos $pmos]] {
+        set width [expr {max($width, [row_width $entries])}]
+    }
+    set width [expr {$width + 2.0}]
     set joins {}
     set x $width
     foreach net $shared {
@@ -935,7 +995,8 @@ proc draw_dac {} {
     # Draw the rows bottom up
     set y 0.0
     set spans {}
-    foreach {entries kind} [list $mirror n $nmos n $pmos p] {
+    set kinds [concat [lrepeat $rows n] {n p}]
+    foreach entries [concat $mirror_rows [list $nmos $pmos]] kind $kinds {
         lassign [dac_row $entries $y $kind $joins] right top buses
         foreach net [dict keys $buses] {
             dict lappend spans $net [dict get $buses $net]
