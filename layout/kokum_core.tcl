@@ -579,7 +579,7 @@ proc acosh {x} {
     expr {log($x + sqrt($x * $x - 1.0))}
 }
 
-# Core: bank column at the bottom, varactor and pair above it at the coil end of the spines
+# Core: bank column fed at its centre by the pair and varactor, DAC to the left
 proc draw_core {} {
     global unit bank dac build
     load kokum_core
