@@ -335,7 +335,6 @@ proc slot_y {slot} {
 proc draw_bank {} {
     global unit bank
     load kokum_bank
-    set middle [expr {($bank(slots) - 1) / 2}]
     set bottom [expr {[slot_y 0] - 3.33}]
     set top [expr {[slot_y [expr {$bank(slots) - 1}]] + 3.78}]
     set strap [expr {$bottom - 1.0}]
