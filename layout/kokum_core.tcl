@@ -6,11 +6,11 @@ set device(ssap_cap)   {cmim w 2.3u l 2.3u}
 set device(ssap_rbase) {rhigh w 1u l 1.9u}
 set device(ssap_rbias) {rhigh w 0.5u l 10u}
 set device(pair_npn)    {npn13G2 Nx 6}
-set device(pair_couple) {cmim w 6u l 6u}
+set device(pair_couple) {cmim w 8u l 8u}
 set device(pair_bias)   {rhigh w 0.5u l 2u}
 set device(pair_tail)   {cmim w 20u l 20u}
-set device(var_cap)     {cmim w 5u l 5u}
-set device(var_pmos)    {pmos w 2.9u l 0.5u ng 2}
+set device(var_cap)     {cmim w 6.5u l 6.5u}
+set device(var_pmos)    {pmos w 5.2u l 0.5u ng 4}
 set device(dac_unit)    {nmos w 80u l 0.5u ng 16}
 set device(drive_p_in)  {pmos w 2u l 0.13u ng 1}
 set device(drive_n_in)  {nmos w 1u l 0.13u ng 1}
@@ -22,10 +22,12 @@ set unit(pitch)   7.11
 set unit(npn_x)   {-10.05 -3.35 3.35 10.05}
 set unit(res_end) -14.59
 set unit(half)    27.0
-set unit(spine)   {1.0 20.0}
+set unit(spine)   {3.5 16.5}
 
 # Bank floorplan: slot of each unit from the centre, rails and driver rows in um
 set bank(slots)     31
+set bank(lower)     16
+set bank(band)      29.6
 set bank(rail)      {VDD VSS SEL0 SEL1 SEL2 SEL3 SEL4}
 set bank(rail_x)    -27.8
 set bank(rail_step) 1.0
@@ -33,9 +35,10 @@ set bank(drive_x)   -26.0
 set bank(drive_pitch) 5.8
 set bank(row_pitch) 10.0
 
-# DAC floorplan: gap between devices and bus pitch in um
+# DAC floorplan: gap between devices and bus pitch in um, rows of the mirror array
 set dac(gap)     2.0
 set dac(bus)     0.8
+set dac(rows)    5
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set build [file join $root build]
@@ -321,13 +324,19 @@ proc rail_x {name} {
     expr {$bank(rail_x) - $bank(rail_step) * [lsearch $bank(rail) $name]}
 }
 
-# Switched-capacitor bank: one column of units about its centre, drivers below
+# Centre of a bank slot; the upper slots sit above a band that holds the pair and the varactor
+proc slot_y {slot} {
+    global unit bank
+    set middle [expr {($bank(slots) - 1) / 2}]
+    expr {($slot - $middle) * $unit(pitch) + ($slot >= $bank(lower) ? $bank(band) : 0.0)}
+}
+
+# Switched-capacitor bank: one column of units split at its centre for the feed, drivers below
 proc draw_bank {} {
     global unit bank
     load kokum_bank
-    set middle [expr {($bank(slots) - 1) / 2}]
-    set bottom [expr {-$middle * $unit(pitch) - 3.33}]
-    set top [expr {$middle * $unit(pitch) + 3.78}]
+    set bottom [expr {[slot_y 0] - 3.33}]
+    set top [expr {[slot_y [expr {$bank(slots) - 1}]] + 3.78}]
     set strap [expr {$bottom - 1.0}]
     set rows {}
     for {set bit 4} {$bit >= 0} {incr bit -1} {
@@ -336,13 +345,12 @@ proc draw_bank {} {
     set lowest [lindex $rows end]
     set bank(rows) $rows
     set bank(top) $top
-    set bank(far) [expr {-$middle * $unit(pitch) + 0.15}]
 
     # Stack the units
     set count {0 0 0 0 0}
     for {set slot 0} {$slot < $bank(slots)} {incr slot} {
         set bit [slot_bit $slot]
-        set y [expr {($slot - $middle) * $unit(pitch)}]
+        set y [slot_y $slot]
         place kokum_ssap b${bit}u[lindex $count $bit] 0 $y
         lset count $bit [expr {[lindex $count $bit] + 1}]
 
@@ -437,11 +445,10 @@ proc draw_pair {} {
         }
     }
 
-    # Join the emitters and lift E to the tail plate
-    rect m2 -3.9 -0.6 3.9 0.6
-    via -1.2 -0.4 1.2 0.4 2 6
-    rect m6 -1.7 -3.3 1.7 0.9
-    rect m6 -23.0 -3.3 1.7 -1.5
+    # Join the emitters and run E to the tail plate on metal 2, far below the TP spine
+    rect m2 -20.6 -0.6 3.9 0.6
+    via -20.6 -0.5 -19.4 0.5 2 6
+    rect m6 -22.6 -1.0 -19.0 1.0
 
     # Ring ties run to the VSS rail
     set rail [expr {-[rail_x VDD]}]
@@ -453,8 +460,8 @@ proc draw_pair {} {
     rect m7 $inside -12.3 $outside 5.5
 
     # Coupling plates under the opposite spines
-    place pair_couple c2 -11.5 -10.5
-    place pair_couple c1 5.5 -10.5
+    place pair_couple c2 -11.5 -13.0
+    place pair_couple c1 5.5 -13.0
     foreach x {-9.5 7.5} {
         via $x -8.5 [expr {$x + 2.0}] -6.5 6 7
     }
@@ -488,7 +495,7 @@ proc draw_pair {} {
     rect m3 -22.0 3.15 -17.3 3.55
 
     # Label the ports
-    pin E m6 -21.0 -3.3 -19.0 -1.5
+    pin E m6 -21.0 -0.9 -19.5 0.9
     pin VB m1 -0.5 -8.85 0.5 -8.15
     pin TP m7 -12.0 3.0 -5.0 5.0
     pin TN m7 5.0 3.0 12.0 5.0
@@ -503,36 +510,34 @@ proc draw_var {} {
     set inner $unit(res_end)
 
     # Place plates under the spines and the PMOS varactors between them
-    place var_cap c1 -11.0 -2.0
-    place var_cap c2 6.0 -2.0
-    foreach x {-9.5 7.5} {
+    place var_cap c1 -13.0 -2.0
+    place var_cap c2 6.5 -2.0
+    foreach x {-10.75 8.75} {
         via $x -0.5 [expr {$x + 2.0}] 1.5 6 7
     }
-    mos var_pmos m1 -4.2 -1.0 1.45 2 0.5
-    mos var_pmos m2 2.14 -1.0 1.45 2 0.5
+    mos var_pmos m1 -4.5 -1.0 1.3 4 0.5
+    mos var_pmos m2 0.68 -1.0 1.3 4 0.5
 
     # Tie sources and drains to VTUNE
-    rect m2 -4.3 -1.6 -2.04 -0.125
-    rect m2 2.04 -1.6 4.3 -0.125
-    rect m2 -2.1 -1.6 2.1 -1.3
+    rect m2 -4.6 -1.6 -0.58 -0.125
+    rect m2 0.58 -1.6 4.6 -0.125
+    rect m2 -0.6 -1.6 0.6 -1.3
 
     # Gates to the bottom plates
-    rect m2 -5.25 0.65 -3.46 0.95
-    via -5.2 0.7 -4.8 0.9 2 5
-    rect m5 -5.6 0.65 -4.75 0.95
-    rect m2 2.58 0.65 5.25 0.95
-    via 4.8 0.7 5.2 0.9 2 5
-    rect m5 4.75 0.65 5.6 0.95
+    rect m2 -6.55 0.5 -3.76 0.8
+    via -6.5 0.55 -6.1 0.75 2 5
+    rect m2 1.12 0.5 6.55 0.8
+    via 6.1 0.55 6.5 0.75 2 5
 
     # Well and its tie to VDD
-    rect nwell -4.7 -2.7 4.7 1.3
-    rect nsd -4.3 -2.4 4.3 -1.95
-    rect nsc -4.2 -2.25 4.2 -2.09
-    rect m1 -4.25 -2.35 4.25 -1.99
+    rect nwell -5.0 -2.7 5.0 1.3
+    rect nsd -4.6 -2.4 4.6 -1.95
+    rect nsc -4.5 -2.25 4.5 -2.09
+    rect m1 -4.55 -2.35 4.55 -1.99
     foreach x {-3.0 0.0 3.0} {
         via $x -2.32 [expr {$x + 0.4}] -2.02 1 2
     }
-    rect m2 -26.15 -2.4 4.25 -2.0
+    rect m2 -26.15 -2.4 4.55 -2.0
     rect m2 -26.15 -2.4 -25.65 -0.69
 
     # Bias resistors as in the bank unit, without the base row
@@ -573,20 +578,22 @@ proc acosh {x} {
     expr {log($x + sqrt($x * $x - 1.0))}
 }
 
-# Core: bank column at the bottom, varactor and pair above it at the coil end of the spines
+# Core: bank column fed at its centre by the pair and varactor, DAC to the left
 proc draw_core {} {
     global unit bank dac build
     load kokum_core
     lassign $unit(spine) inside outside
     set rail [expr {-[rail_x VDD]}]
 
-    # Stack the blocks along the axis
+    # Place the pair and the varactor in the band at the bank's centre
     place kokum_bank xbank 0 0
-    set var_y [expr {$bank(top) + 3.5}]
-    place kokum_var xvar 0 $var_y
-    set pair_y [expr {$var_y + 3.6 + 0.6 + 12.0}]
+    set low_y [slot_y [expr {$bank(lower) - 1}]]
+    set high_y [slot_y $bank(lower)]
+    set pair_y [expr {$low_y + 18.4}]
     place kokum_pair xpair 0 $pair_y
-    set top [expr {$pair_y + 5.5}]
+    set var_y [expr {$pair_y + 9.2}]
+    place kokum_var xvar 0 $var_y
+    set feed_y [expr {$pair_y + 3.0}]
 
     # Place the DAC left of the bank with its E join under the tail plate
     set levels {}
@@ -610,22 +617,20 @@ proc draw_core {} {
         via [expr {$x - 0.2}] [expr {$y + 0.05}] [expr {$x + 0.2}] [expr {$y + 0.35}] 3 4
     }
 
-    # Run the spines between the blocks
-    rect m7 [expr {-$outside}] [expr {$bank(top) - 1.0}] [expr {-$inside}] [expr {$pair_y - 12.0}]
-    rect m7 $inside [expr {$bank(top) - 1.0}] $outside [expr {$pair_y - 12.0}]
+    # Close the spines across the band
+    rect m7 [expr {-$outside}] $low_y [expr {-$inside}] $high_y
+    rect m7 $inside $low_y $outside $high_y
 
-    # Carry VDD and VSS up to the varactor and the pair
-    rect m3 [expr {-$rail - 0.25}] [expr {$bank(top) - 1.0}] [expr {-$rail + 0.25}] [expr {$var_y - 0.64}]
+    # Tap the varactor's VDD and VSS from the bank's rails
     rect m2 [expr {-$rail - 0.3}] [expr {$var_y - 1.19}] -26.15 [expr {$var_y - 0.69}]
     via [expr {-$rail - 0.2}] [expr {$var_y - 1.14}] [expr {-$rail + 0.2}] [expr {$var_y - 0.74}] 2 3
-    rect m3 [expr {$rail - 0.25}] [expr {$bank(top) - 1.0}] [expr {$rail + 0.25}] [expr {$pair_y - 16.0}]
     rect m2 26.15 [expr {$var_y - 1.19}] [expr {$rail + 0.3}] [expr {$var_y - 0.69}]
     via [expr {$rail - 0.2}] [expr {$var_y - 1.14}] [expr {$rail + 0.2}] [expr {$var_y - 0.74}] 2 3
 
     # Label the ports
-    pin TP m7 [expr {-$outside}] [expr {$top - 2.0}] [expr {-$inside}] $top
-    pin TN m7 $inside [expr {$top - 2.0}] $outside $top
-    pin E m6 -21.0 [expr {$pair_y - 3.3}] -19.0 [expr {$pair_y - 1.5}]
+    pin TP m7 [expr {-$outside}] [expr {$feed_y - 1.0}] [expr {-$inside}] [expr {$feed_y + 1.0}]
+    pin TN m7 $inside [expr {$feed_y - 1.0}] $outside [expr {$feed_y + 1.0}]
+    pin E m6 -21.0 [expr {$pair_y - 0.9}] -19.5 [expr {$pair_y + 0.9}]
     pin VB m1 -0.5 [expr {$pair_y - 8.85}] 0.5 [expr {$pair_y - 8.15}]
     pin VTUNE m2 -1.0 [expr {$var_y - 1.6}] 1.0 [expr {$var_y - 1.3}]
     foreach {bit y} $bank(rows) {
@@ -641,24 +646,33 @@ proc draw_core {} {
 
     # Loop inductance of the spines as a two-wire line, L = (mu0/pi) len acosh(d/w),
     # with d the centre spacing and w the width of each spine
-    set feed [expr {$top - $bank(top)}]
-    set spine [expr {$bank(top) - $bank(far)}]
     set spacing [expr {$inside + $outside}]
     set width [expr {$outside - $inside}]
     set per_um [expr {0.4 * [acosh [expr {double($spacing) / $width}]]}]
-    set far [expr {$per_um * ($feed + $spine)}]
+    set lengths [list \
+        lower [expr {$feed_y - $low_y}] [expr {$low_y - [slot_y 0]}] \
+        upper [expr {$high_y - $feed_y}] [expr {[slot_y [expr {$bank(slots) - 1}]] - $high_y}]]
 
-    # The units load the spine evenly, so it counts a third in series with the bank
-    set series [expr {$per_um * ($feed + $spine / 3.0)}]
-    foreach name {TP TN} {
-        puts [format "layout: %s feed %.1f um, spine %.1f um" $name $feed $spine]
+    # Each branch is loaded evenly by its units, so its spine counts a third; the branches are in parallel
+    set far 0.0
+    set inverse 0.0
+    foreach {branch feed spine} $lengths {
+        set far [expr {max($far, $per_um * ($feed + $spine))}]
+        set inverse [expr {$inverse + 1.0 / ($per_um * ($feed + $spine / 3.0))}]
+        foreach name {TP TN} {
+            puts [format "layout: %s %s feed %.1f um, spine %.1f um" $name $branch $feed $spine]
+        }
     }
+    set series [expr {1.0 / $inverse}]
     puts [format "layout: spines d %.1f um, w %.1f um, %.3f pH/um" $spacing $width $per_um]
     puts [format "layout: loop inductance to the farthest unit %.1f pH, in series with the bank %.1f pH" $far $series]
     set file [open [file join $build layout kokum_wiring.sp] w]
     puts $file "* KOKUM tank wiring, generated by layout/kokum_core.tcl from the drawn spines"
-    puts $file [format "* feed %.1f um, spine %.1f um, spines %.1f um wide at %.1f um" $feed $spine $width $spacing]
-    puts $file [format "* (mu0/pi) len acosh(d/w): %.1f pH to the farthest unit, %.1f pH with the spine at a third" $far $series]
+    foreach {branch feed spine} $lengths {
+        puts $file [format "* %s branch: feed %.1f um, spine %.1f um" $branch $feed $spine]
+    }
+    puts $file [format "* spines %.1f um wide at %.1f um, (mu0/pi) len acosh(d/w) = %.3f pH/um" $width $spacing $per_um]
+    puts $file [format "* %.1f pH to the farthest unit; written: each branch's feed plus a third of its spine, branches in parallel, %.1f pH" $far $series]
     puts $file ""
     puts $file ".subckt kokum_wiring TPC TNC TP TN"
     puts $file [format "lp TPC TP %.2fp" [expr {$series / 2.0}]]
@@ -688,9 +702,13 @@ proc read_dac {} {
                     set param($key) [string map {e-6 {} u {}} $value]
                 }
             }
-            set model [lsearch -inline -regexp $words {^(sg13_lv_[np]mos|rhigh)$}]
+            set model [lsearch -inline -regexp $words {^(sg13_lv_[np]mos|rhigh|npn13G2)$}]
             set ng [expr {[info exists param(ng)] ? $param(ng) : 1}]
             lassign [lrange $words 1 3] drain gate source
+            if {$model eq "npn13G2"} {
+                lappend devices [list $first $model $drain $gate $source $param(Nx) 0 0]
+                continue
+            }
             if {$model eq "rhigh"} {
                 set source $gate
                 set gate ""
@@ -741,7 +759,32 @@ proc dac_row {entries y kind joins} {
 
     foreach entry $entries {
         lassign $entry cell name finger ng length source drain gate
-        if {$ng == 0} {
+        if {$ng < 0} {
+            set ox [expr {$x + 3.35}]
+            set oy [expr {$y + 3.5}]
+            place $cell $name $ox $oy
+
+            # Base out to the left, collector to the right, emitter straight up
+            rect m1 [expr {$ox - 2.45}] [expr {$oy - 1.26}] [expr {$ox - 0.9}] [expr {$oy - 1.02}]
+            via [expr {$ox - 2.4}] [expr {$oy - 1.24}] [expr {$ox - 2.2}] [expr {$oy - 1.04}] 1 2
+            rect m1 [expr {$ox + 2.7}] [expr {$oy + 1.02}] [expr {$ox + 3.9}] [expr {$oy + 1.46}]
+            via [expr {$ox + 3.6}] [expr {$oy + 1.14}] [expr {$ox + 3.8}] [expr {$oy + 1.34}] 1 2
+
+            # Contact the ring along the top
+            rect psc [expr {$ox - 2.3}] [expr {$oy + 3.25}] [expr {$ox + 4.15}] [expr {$oy + 3.41}]
+            rect m1 [expr {$ox - 2.4}] [expr {$oy + 3.15}] [expr {$ox + 4.25}] [expr {$oy + 3.51}]
+            via [expr {$ox + 2.2}] [expr {$oy + 3.2}] [expr {$ox + 2.4}] [expr {$oy + 3.45}] 1 2
+
+            # Grow the landing pads to the least Metal2 area
+            foreach {px py} {-2.45 -1.29 3.55 1.09 2.15 3.15} {
+                rect m2 [expr {$ox + $px}] [expr {$oy + $py}] [expr {$ox + $px + 0.3}] [expr {$oy + $py + 0.6}]
+            }
+            lappend stubs $gate [expr {$ox - 2.3}] [expr {$oy - 1.29}]
+            lappend stubs $drain [expr {$ox + 3.7}] [expr {$oy + 1.09}]
+            lappend stubs $source [expr {$ox + 0.9}] [expr {$oy - 0.3}]
+            lappend stubs VSS [expr {$ox + 2.3}] [expr {$oy + 3.15}]
+            set width 8.55
+        } elseif {$ng == 0} {
             place $cell $name [expr {$x + 0.6}] $y
             set left [expr {$x + 0.6}]
             via [expr {$left + 0.05}] [expr {$y - 0.38}] [expr {$left + 0.45}] [expr {$y - 0.18}] 1 2
@@ -819,12 +862,30 @@ proc dac_row {entries y kind joins} {
     list $right [expr {$channel + $dac(bus) * [llength $nets]}] $buses
 }
 
+# Width of a row that dac_row draws
+proc row_width {entries} {
+    global dac
+    set x 0.0
+    foreach entry $entries {
+        lassign $entry cell name finger ng length
+        if {$ng < 0} {
+            set x [expr {$x + 8.55}]
+        } elseif {$ng == 0} {
+            set x [expr {$x + 1.7}]
+        } else {
+            set x [expr {$x + 0.3 + $ng * ($length + 0.38)}]
+        }
+        set x [expr {$x + $dac(gap)}]
+    }
+    expr {$x - $dac(gap) + 1.0}
+}
+
 # Drop a metal 2 to metal 3 via where a stub meets its pad
 proc via2_at {x y} {
     via [expr {$x - 0.1}] [expr {$y + 0.05}] [expr {$x + 0.1}] [expr {$y + 0.25}] 2 3
 }
 
-# Tail DAC: mirror units in one centred row with dummies, then NMOS and PMOS rows
+# Tail DAC: mirror units in a common-centroid array with dummies, then NMOS and PMOS rows
 proc draw_dac {} {
     global dac device
     load kokum_dac
@@ -832,48 +893,97 @@ proc draw_dac {} {
     array set unit [lrange $device(dac_unit) 1 end]
     set unit_w [string map {u {}} $unit(w)]
 
-    # Split the schematic into mirror branches, NMOS and PMOS rows
+    # Split the schematic into mirror branches of whole units, NMOS and PMOS rows
+    set unit_ng $unit(ng)
+    set unit_l [string map {u {}} $unit(l)]
     set branches {}
     set nmos {}
     set pmos {}
     foreach entry $devices {
         lassign $entry name model drain gate source w l ng
         set cell dac_$name
-        if {$model eq "sg13_lv_nmos" && $gate eq "NBIAS" && $drain ne "NBIAS"} {
-            lappend branches $drain [expr {round($w / $unit_w)}]
+        if {$model eq "sg13_lv_nmos" && $gate eq "NBIAS" && $drain ne "NBIAS"
+                && $l == $unit_l && $ng % $unit_ng == 0 && abs($w / $ng - $unit_w / $unit_ng) < 1e-6} {
+            lappend branches $drain [expr {$ng / $unit_ng}]
+        } elseif {$model eq "npn13G2"} {
+            lappend nmos [list $cell $name 7.3 -1 0 $source $drain $gate]
         } elseif {$model eq "rhigh"} {
             lappend nmos [list $cell $name $l 0 $l $source $drain {}]
         } elseif {$model eq "sg13_lv_nmos"} {
-            lappend nmos [list $cell $name [expr {$w / $ng}] $ng $l $source $drain $gate]
+            lappend nmos [list $cell $name [expr {double($w) / $ng}] $ng $l $source $drain $gate]
         } else {
-            lappend pmos [list $cell $name [expr {$w / $ng}] $ng $l $source $drain $gate]
+            lappend pmos [list $cell $name [expr {double($w) / $ng}] $ng $l $source $drain $gate]
         }
     }
     set finger [expr {[string map {u {}} $unit(w)] / $unit(ng)}]
     set length [string map {u {}} $unit(l)]
     set order [centred_order [lsort -stride 2 -index 1 -integer -decreasing $branches]]
-    set mirror [list [list dac_unit dummy0 $finger $unit(ng) $length VSS VSS VSS]]
-    set index 0
-    foreach net $order {
-        lappend mirror [list dac_unit u[incr index] $finger $unit(ng) $length VSS $net NBIAS]
-    }
-    lappend mirror [list dac_unit dummy1 $finger $unit(ng) $length VSS VSS VSS]
-    puts "layout: DAC mirror [llength $order] units, [llength $nmos] NMOS, [llength $pmos] PMOS; order $order"
 
-    # Joins for nets shared between rows or brought out, right of the widest row
-    set shared {VSS VDD NBIAS IREF EN ENB GF}
-    foreach {net count} $branches {
-        lappend shared $net
-    }
-    foreach entry [concat $nmos $pmos] {
-        foreach net [lrange $entry 5 7] {
-            if {[regexp {^(T|N|G)\d$} $net] && [lsearch -exact $shared $net] < 0} {
-                lappend shared $net
+    # Fill a grid about its centre: cells that mirror through the centre take the same branch,
+    # nearer pairs first in the interleaved order, so every branch shares one centroid
+    set units [llength $order]
+    set rows $dac(rows)
+    set columns [expr {($units + $rows - 1) / $rows}]
+    set pairs {}
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set other [expr {($rows - 1 - $row) * $columns + $columns - 1 - $column}]
+            set cell [expr {$row * $columns + $column}]
+            if {$cell < $other} {
+                set distance [expr {hypot($row - ($rows - 1) / 2.0, $column - ($columns - 1) / 2.0)}]
+                lappend pairs [list $distance $cell $other]
             }
         }
     }
+    set pairs [lsort -real -index 0 $pairs]
+    set half [expr {$units / 2}]
+    set grid [lrepeat [expr {$rows * $columns}] VSS]
+    foreach pair [lrange $pairs 0 [expr {$half - 1}]] net [lrange $order end-[expr {$half - 1}] end] {
+        lset grid [lindex $pair 1] $net
+        lset grid [lindex $pair 2] $net
+    }
+    if {$units % 2} {
+        lset grid [expr {$rows * $columns / 2}] [lindex $order $half]
+    }
+
+    # One dummy at each end of every row
+    set mirror_rows {}
+    set index 0
+    for {set row 0} {$row < $rows} {incr row} {
+        set entries [list [list dac_unit dummy${row}l $finger $unit(ng) $length VSS VSS VSS]]
+        foreach net [lrange $grid [expr {$row * $columns}] [expr {($row + 1) * $columns - 1}]] {
+            set gate [expr {$net eq "VSS" ? "VSS" : "NBIAS"}]
+            lappend entries [list dac_unit u[incr index] $finger $unit(ng) $length VSS $net $gate]
+        }
+        lappend entries [list dac_unit dummy${row}r $finger $unit(ng) $length VSS VSS VSS]
+        lappend mirror_rows $entries
+    }
+    puts "layout: DAC mirror $units units in $rows x $columns, [llength $nmos] NMOS, [llength $pmos] PMOS"
+    for {set row [expr {$rows - 1}]} {$row >= 0} {incr row -1} {
+        puts "layout: DAC row $row: [lrange $grid [expr {$row * $columns}] [expr {($row + 1) * $columns - 1}]]"
+    }
+
+    # Joins for ports and for nets used by more than one row, right of the widest row
+    set shared [concat {VSS VDD NBIAS IREF EN T3 T2 T1 T0} [dict keys $branches]]
+    set row_nets [list [dict keys $branches]]
+    foreach entries [list $nmos $pmos] {
+        lappend row_nets [concat {*}[lmap entry $entries {lrange $entry 5 7}]]
+    }
+    foreach net [lsort -unique [concat {*}$row_nets]] {
+        set count 0
+        foreach nets $row_nets {
+            incr count [expr {[lsearch -exact $nets $net] >= 0}]
+        }
+        if {$count > 1 && $net ni $shared && $net ni {"" E}} {
+            lappend shared $net
+        }
+    }
     lappend shared E
-    set width [expr {[llength $mirror] * (0.3 + $unit(ng) * ($length + 0.38) + $dac(gap)) + 2.0}]
+    set width 0.0
+    foreach entries [concat $mirror_rows [list $nmos $pmos]] {
+        set width [expr {max($width, [row_width $entries])}]
+    }
+    set width [expr {$width + 2.0}]
     set joins {}
     set x $width
     foreach net $shared {
@@ -884,7 +994,8 @@ proc draw_dac {} {
     # Draw the rows bottom up
     set y 0.0
     set spans {}
-    foreach {entries kind} [list $mirror n $nmos n $pmos p] {
+    set kinds [concat [lrepeat $rows n] {n p}]
+    foreach entries [concat $mirror_rows [list $nmos $pmos]] kind $kinds {
         lassign [dac_row $entries $y $kind $joins] right top buses
         foreach net [dict keys $buses] {
             dict lappend spans $net [dict get $buses $net]
