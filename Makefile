@@ -9,18 +9,18 @@ LEAVES := kokum_pair kokum_ssap kokum_var kokum_dac kokum_det kokum_cmp kokum_bu
 CORE_PARTS := $(patsubst %,build/cells/%.spice,kokum_pair kokum_ssap kokum_var kokum_dac) spice/kokum_bank.sp spice/kokum_core.sp
 NETLISTS := $(patsubst %,build/netlist/%.spice,kokum_core kokum_det kokum_cmp kokum_buf)
 
-BENCH_NETLISTS := benches/kokum_fixture.sp $(NETLISTS)
+BENCH_NETLISTS := benches/kokum_fixture.sp build/extracted/kokum_core.spice $(filter-out %/kokum_core.spice,$(NETLISTS))
 NPN_LISTS := $(patsubst %,build/bench/npn_%.sp,setup saves stress)
 
 .PHONY: all netlists rtl tools clean npn-lists
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: tools netlists rtl npn-lists
+all: tools netlists rtl layout npn-lists
 
 # Check tools and kit
 tools:
-	@for tool in xschem ngspice iverilog vvp signoff; do \
+	@for tool in xschem ngspice iverilog vvp signoff magic klayout; do \
 	  command -v $$tool >/dev/null || { echo "make: missing tool: $$tool" >&2; exit 1; }; done
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
 	@test -f "$(XSCHEMRC)" || { echo "make: missing kit: $(KIT) (no $(XSCHEMRC))" >&2; exit 1; }
@@ -44,10 +44,14 @@ build/netlist/%.spice: build/cells/%.spice
 	@mkdir -p $(@D)
 	cp $< $@
 
+# Extract the drawn core as the benches simulate it
+build/extracted/kokum_core.spice: build/gds/kokum_core.gds build/netlist/kokum_core.spice signoff/kokum.toml
+	signoff extract signoff/kokum.toml kokum_core
+
 # List every npn13G2 of the simulated netlist for the transient benches
 npn-lists: $(NPN_LISTS)
 
-build/bench/npn_%.sp: benches/npn_list.tcl $(BENCH_NETLISTS) spice/kokum.sp
+build/bench/npn_%.sp: benches/npn_list.tcl $(BENCH_NETLISTS) spice/kokum.sp build/layout/kokum_wiring.sp
 	@mkdir -p $(@D)
 	tclsh benches/npn_list.tcl $* $(BENCH_NETLISTS) > $@
 

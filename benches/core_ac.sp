@@ -1,7 +1,9 @@
 KOKUM core_ac: small-signal overlap of adjacent band codes on the core
 .csparam vdd_value={vdd}
 .include $ROOT/spice/kokum_coil.sp
-.include $ROOT/spice/kokum_wiring.sp
+.include $ROOT/build/layout/kokum_wiring.sp
+.include $ROOT/build/netlist/kokum_det.spice
+.include $ROOT/build/netlist/kokum_buf.spice
 
 * supply, bias pins and the tank's other loads
 vsup vsup 0 {vdd}
@@ -9,7 +11,7 @@ rsup vsup vdd 0.5
 cdec vdd 0 1n
 iref vdd iref 50u
 riref vdd iref 1meg
-vb vb 0 1.03
+vb vb 0 1.09
 vtgt vtgt 0 {vdd+0.25}
 ven en 0 {vdd}
 vt t 0 0

@@ -4,6 +4,7 @@
 
 .include $ROOT/spice/kokum.sp
 .include $ROOT/spice/kokum_coil.sp
+.include $ROOT/build/layout/kokum_wiring.sp
 .include $ROOT/spice/lo_load.sp
 
 * supply through its bond wire resistance
