@@ -4,6 +4,11 @@ KOKUM dac_settle: tail current at each strobe of a search against its settled va
 .csparam vdd_value={vdd}
 .options method=gear reltol=1e-4
 
+* With EN low the pair carries no current, and at slow, -20 C the npn13G2 self-heating term then
+* returns NaN and the transient's operating point fails. A 1 TOhm shunt on every node lets it
+* converge and moves no current by more than a few pA.
+.options rshunt=1e12
+
 * supply through its bond wire resistance
 vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
@@ -117,8 +122,14 @@ alter vt0s dc = 0
 
 * Run the search and the hold after it
 echo "dac_settle: transient of the search"
+let points = 0
 tran 5p 40n 0 20p
 rusage time
+let points = length(time)
+if points < 1000
+  echo "dac_settle: the transient stopped early"
+  quit 1
+end
 linearize i(vtail) v(nbias)
 
 * Compare the current at each strobe with its code's operating point

@@ -46,6 +46,7 @@ buffers the tank into a mixer's LO port. The supply is 1.2 V +-5% from -20 to 85
 | SSAP unit, on-state Q at 60 GHz / ratio to an NMOS unit | 16.3 / 1.23 | 12.1 / 1.06 | 23.0 / 1.66 | ratio at least 1.2 (stretch) | ssap_q |
 | Phase noise at 1 MHz from the 60 GHz band, Leeson estimate, dBc/Hz | -92.0 | -92.7 | -91.2 | at most -88 (stretch) | pn |
 | Comparator errors on alternating +5 and -5 mV, of 10 | 0 | 0 | 0 | 0 | cmp_alt |
+| Tail current at a strobe against its settled value, worst, % (-20 / 85 C) | 0.60 / 1.23 | 1.26 / 2.38 | 0.35 / 0.73 | at most 1 | dac_settle |
 
 Every figure comes from the schematic, since no layout is drawn yet. Each is from one run of
 `signoff sim signoff/kokum.toml BENCH --corner CORNER` on 2026-12-20, and the clean-clone run of

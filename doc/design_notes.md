@@ -117,3 +117,81 @@ calibrate to tail code 0 with `over` set (48.5% and 6.8% high). The bank's on-st
 gain are both highest there, so the needed current spreads by more than the DAC's fixed 27:12. The
 unit current, the fixed segment or a corner-tracking reference must change, and the amplitude row of
 the model will judge it. It stays on the open list.
+
+## Tail current judged before NBIAS settled
+
+NBIAS carries about 15 pF of mirror gates once the mirrors saturate (the DAC's, the buffer tail's and
+the detector's sinks), and the first DAC fed it from the 50 uA diode through about 6 kOhm, a time
+constant of about 120 ns. When EN closed the drain switches, the drains of every mirror on NBIAS rose
+from VSS and kicked NBIAS up by 35 mV at tt (15 mV from the DAC, 15 mV from the buffer tail, 5 mV from
+the detector). In `dac_settle` the tail current at the strobes read up to 66.7% high at tt and was
+still 41% high 38 ns after EN.
+
+The DAC now drives NBIAS from a diode (MD, 80 times the reference at 4 mA) that a PMOS mirror feeds
+while EN is high, which gives NBIAS about 30 Ohm. While EN is low, MD's feed and its diode connection
+open, and the reference holds NBIAS through about 55 kOhm at the same density, so the driver starts
+at the right level. Each bit is steered between E and a dummy node (DUM), so a code change moves its
+mirror drain only by the difference between E and DUM.
+
+## Driver feed slow after EN
+
+With the driver's PMOS mirror at L = 0.3 um, the gate of the feed (PG) fell by 64 mV when EN closed
+the feed, and recovered with a time constant of about 1.1 ns, so the first strobe read 1.83% high at
+tt. The PMOS mirror is now at L = 0.2 um and its diode carries 400 uA, which brought the first strobe
+to 0.53% at tt, -20 C.
+
+## Driver feed off by corner
+
+The first driver's feed gave MD 3.3 mA at slow and 4.8 mA at fast instead of 4 mA, so the DAC's
+current at code 0111 with 0.25 V on E moved by -17% at slow and +20% at fast against the first DAC,
+which widens the spread of the needed current. The feed's NMOS (MN1) sat at a drain voltage up to
+220 mV above the reference's, and the PMOS switch in MP2's drain left MP2 with 0.27 V at slow. MN1
+now has a cascode biased from a diode stacked on the reference (so the IREF pin sits at 0.55 to
+0.86 V), the switch has its own n-well, and MP1 has a copy of the switch (SP1) in its drain, so MP1
+and MP2 see equal drain voltages. The current at code 0111 now lies within -3.5% (slow, -20 C) and
++4.1% (fast, 85 C) of the first DAC's at 0.15 to 0.5 V on E.
+
+## Reference loop through RF
+
+With RF at about 6 kOhm, the EN kick on NBIAS reached the reference diode through RF, raised the feed
+and slowed the recovery of NBIAS. RF is now about 55 kOhm, so that loop has a gain of about 0.03.
+
+## Dummy node left floating
+
+Without a standing current the dummy node floated up to 0.53 V at code 1111. The step to 0000 then
+pulled all 15 bit units from E up to DUM and back, and the strobe read 1.29% high at tt. A 50 uA
+bleed from NBIAS now holds DUM near its working level, and keeps the dummy npn13G2 from idling at
+zero current.
+
+## Cascode on the mirror
+
+A cascode between each mirror device and its switches, biased from a diode, cut the rise of the
+output current from 0.3 to 0.5 V on E to under 6% at tt. Its knee sits near 0.2 V, where E sits in
+`dac_settle`, so the slope there hardly changed, the current at 0.15 V fell by 3 to 10%, and the
+cascode gates took kicks from E through their own gate bias. The settling error at slow, 85 C rose
+from 1.86% to 2.41%, so the cascode was dropped.
+
+## Operating point at slow, -20 C
+
+With EN low the pair carries no current, and at slow, -20 C the transient's operating point in
+`dac_settle` failed ("The temperature limiting function received NaN", then "timestep too small")
+for some versions of the DAC. The bench now sets `rshunt=1e12`, which lets it converge at every
+corner and moves no current by more than a few pA.
+
+## Settling floor from VB
+
+The pair's base current flows from the VB pin through 1 kOhm and the bench generator's own output
+resistance of about 1 kOhm, with 10 pF on the pin. Each change of the tail code changes the base
+current, and VB follows with a time constant near 20 ns, so E at a strobe sits a few millivolts off
+its settled level. The DAC's output current moves about 0.1%/mV with E near 0.2 V, so at 85 C, where
+VB moved 11 mV after EN at slow, every strobe reads 0.6 to 1.5% high. With the VB source made stiff in
+a trial run, the floor at slow, 85 C fell to about 0.3%. A flatter DAC at 0.15 to 0.25 V on E, or a
+stiffer VB source, removes it. It stays on the open list.
+
+## Comparator decides on its own mismatch
+
+With mismatch drawn (`det_mm`, seeds 1 and 2 at tt, slow and fast), the comparator read 0 at every
+strobe even with VREP 0.5 V below VDET. Its latch is live from CLK's rising edge, before the input
+stage has lifted D1 or D2, so the latch resolves on the mismatch of its own devices (OA fell to
+0.79 V while D1 and D2 were still at VSS). No VTGT shift within 64 mV flips the decision, so
+`det_mm` stops and records neither figure. The StrongARM under design replaces this comparator.
