@@ -15,7 +15,7 @@ shared it. ngspice runs single-threaded, so the analysis time is close to its CP
 | cmp_alt | 10 cycles | 10 s | 10 s | 10 s | from `signoff sim` |
 | pn | `.ac` and one `.noise` point | under 1 min | | | from `signoff sim` |
 | dac_settle, -20 / 85 C | 40 ns and 6 operating points | 6.4 / 7.5 s | 7.0 / 7.7 s | 7.3 / 7.8 s | from `signoff sim` |
-| det_mm, one sample | 7 to 8 runs of 2.3 ns | 45 to 52 s | 44 to 52 s | 40 to 49 s | from `signoff sim`, stopped at the comparator |
+| det_mm, one sample | 7 or 8 runs of 2.3 ns | 36 s | 50 to 52 s | 47 to 49 s | from `signoff sim`; tt without mismatch, slow and fast stopped at the comparator |
 
 The whole `.ci/run` took 1420 s (24 minutes) of wall time, of which `signoff run` took 1412 s. Its
 wall time is set by the slowest calibrating run, cal_hi at tt, where band code 0 runs at 68.7 GHz
