@@ -163,7 +163,7 @@ end
 * Check the end of the hold against the last code's operating point
 let i_end = i(vtail)[length(i(vtail)) - 1]
 let hold_err = 100 * (i_end - settled[0]) / settled[0]
-echo "settled_nbias_v = {$&settled_nbias}"
+echo "code0_settled_nbias_v = {$&settled_nbias}"
 echo "hold_err_pct = {$&hold_err}"
 echo "settle_err_pct = {$&worst}"
 .endc

@@ -46,8 +46,14 @@ altermod xdet.xq4:npn13g2_nx_vbic qco=0
 
 * Settle at the nominal target and read the detector error over the last nanosecond
 echo "det_mm: nominal target"
+let points = 0
 tran 0.4p 2.3n 0 0.4p
 rusage time
+let points = length(time)
+if points < 1000
+  echo "det_mm: the transient stopped early"
+  quit 1
+end
 linearize v(vdet) v(vrep) v(cmp) v(vdd)
 let det_err = 1000 * mean(v(vdet)[3250,5750] - v(vrep)[3250,5750])
 echo "det_err_mv = {$&det_err}"
@@ -97,8 +103,14 @@ while $step < 7
   let target = vdd_value + 0.25 + shift / 1000
   alter vtgts dc = $&target
   echo "det_mm: VTGT shift $shift_mv mV"
+  let points = 0
   tran 0.4p 2.3n 0 0.4p
   rusage time
+  let points = length(time)
+  if points < 1000
+    echo "det_mm: the transient stopped early"
+    quit 1
+  end
   linearize v(cmp) v(vdd)
   let level = v(cmp)[5500] / v(vdd)[5500]
   if level gt 0.1 and level lt 0.9
