@@ -195,3 +195,17 @@ strobe even with VREP 0.5 V below VDET. Its latch is live from CLK's rising edge
 stage has lifted D1 or D2, so the latch resolves on the mismatch of its own devices (OA fell to
 0.79 V while D1 and D2 were still at VSS). No VTGT shift within 64 mV flips the decision, so
 `det_mm` stops and records neither figure. The StrongARM under design replaces this comparator.
+
+## Output current against E
+
+The mirror is unchanged at L = 0.5 um, so the DAC's output still rises by about 30% from 0.15 to
+0.5 V on E. The table gives the current at code 0111 with E held by a source.
+
+| Corner, temperature | 0.15 V, mA | 0.2 V, mA | 0.5 V, mA | Rise from 0.15 V |
+|---|---|---|---|---|
+| tt, -20 C | 3.050 | 3.221 | 4.049 | 33% |
+| tt, 85 C | 3.235 | 3.445 | 4.247 | 31% |
+| slow, -20 C | 2.814 | 2.973 | 3.653 | 30% |
+| slow, 85 C | 3.024 | 3.221 | 3.917 | 30% |
+| fast, -20 C | 3.271 | 3.452 | 4.368 | 34% |
+| fast, 85 C | 3.471 | 3.696 | 4.563 | 31% |
