@@ -7,10 +7,10 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set
 
 LEAVES := kokum_pair kokum_ssap kokum_var kokum_dac kokum_det kokum_cmp kokum_buf
 CORE_PARTS := $(patsubst %,build/cells/%.spice,kokum_pair kokum_ssap kokum_var kokum_dac) spice/kokum_bank.sp spice/kokum_core.sp
-NETLISTS := $(patsubst %,build/netlist/%.spice,kokum_core kokum_det kokum_cmp kokum_buf)
+NETLISTS := $(patsubst %,build/netlist/%.spice,kokum_core kokum_core_sim kokum_det kokum_cmp kokum_buf)
 
-BENCH_NETLISTS := benches/kokum_fixture.sp build/extracted/kokum_core.spice $(filter-out %/kokum_core.spice,$(NETLISTS))
-NPN_LISTS := $(patsubst %,build/bench/npn_%.sp,setup saves stress)
+BENCH_NETLISTS := benches/kokum_fixture.sp $(filter-out %/kokum_core.spice,$(NETLISTS))
+NPN_LISTS := $(patsubst %,build/bench/npn_%.sp,setup saves stress) build/bench/dac_settle_npn.sp
 
 .PHONY: all netlists rtl tools clean npn-lists
 .DELETE_ON_ERROR:
@@ -40,6 +40,11 @@ build/netlist/kokum_core.spice: $(CORE_PARTS)
 	@mkdir -p $(@D)
 	cat $^ > $@
 
+# Load the core with its drawn wiring for simulation
+build/netlist/kokum_core_sim.spice: build/netlist/kokum_core.spice spice/kokum_core_loads.sed
+	sed -f spice/kokum_core_loads.sed $< > $@
+	@test $$(grep -c cparasitic $@) -eq 8 || { echo "make: wire loads missing from $@" >&2; rm -f $@; exit 1; }
+
 build/netlist/%.spice: build/cells/%.spice
 	@mkdir -p $(@D)
 	cp $< $@
@@ -54,6 +59,10 @@ npn-lists: $(NPN_LISTS)
 build/bench/npn_%.sp: benches/npn_list.tcl $(BENCH_NETLISTS) spice/kokum.sp build/layout/kokum_wiring.sp
 	@mkdir -p $(@D)
 	tclsh benches/npn_list.tcl $* $(BENCH_NETLISTS) > $@
+
+build/bench/dac_settle_npn.sp: benches/npn_list.tcl benches/dac_settle.sp $(CORE_PARTS) $(NETLISTS)
+	@mkdir -p $(@D)
+	tclsh benches/npn_list.tcl setup benches/dac_settle.sp build/cells/kokum_pair.spice build/cells/kokum_dac.spice build/netlist/kokum_det.spice build/netlist/kokum_buf.spice > $@
 
 rtl: build/rtl/kokum_cal.vvp
 

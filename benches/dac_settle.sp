@@ -20,7 +20,7 @@ riref vdd iref 1meg
 
 * VB generator as in the oscillator fixture
 ivb vdd vbg 250u
-xrvb vbg vbq 0 rppd w=1e-6 l=3.1e-6 m=1 b=0
+xrvb vbg vbq 0 rppd w=1e-6 l=4.0e-6 m=1 b=0
 xqvb vbq vbq 0 0 npn13G2 Nx=1
 rvb vbg vb 1k
 cvb vb 0 10p
@@ -34,17 +34,17 @@ ctgt vtgt 0 10p
 rtp vdd tp 1
 rtn vdd tn 1
 
-* search on the pins: EN rises with 0111 at 2.25 ns, the first trial is strobed 4.5 ns later,
-* and each later code is applied on a falling clock edge 2 ns after the one before
+* search on the pins: the logic's codes land 1 ns after its falling edges, EN with 0111 at
+* 2.25 ns, the first trial is strobed 3.5 ns later and each later code 0.5 ns after it lands
 * code      0111  0011  0101  0100  0111  1111  0000
-* applied   2.25  7.25  9.25  11.25 13.25 15.25 17.25
-* strobed   6.75  8.75  10.75 12.75 14.75 16.75 18.75
+* applied   2.25  8.25  11.25 14.25 17.25 20.25 23.25
+* strobed   5.75  8.75  11.75 14.75 17.75 20.75 23.75
 * The dc values are zero here and are set for each code's operating point.
 vens ens 0 dc 0 pwl(0 0 2.25n 0 2.27n {vdd})
-vt3s t3s 0 dc 0 pwl(0 0 15.25n 0 15.27n {vdd} 17.25n {vdd} 17.27n 0)
-vt2s t2s 0 dc 0 pwl(0 0 2.25n 0 2.27n {vdd} 7.25n {vdd} 7.27n 0 9.25n 0 9.27n {vdd} 17.25n {vdd} 17.27n 0)
-vt1s t1s 0 dc 0 pwl(0 0 2.25n 0 2.27n {vdd} 9.25n {vdd} 9.27n 0 13.25n 0 13.27n {vdd} 17.25n {vdd} 17.27n 0)
-vt0s t0s 0 dc 0 pwl(0 0 2.25n 0 2.27n {vdd} 11.25n {vdd} 11.27n 0 13.25n 0 13.27n {vdd} 17.25n {vdd} 17.27n 0)
+vt3s t3s 0 dc 0 pwl(0 0 20.25n 0 20.27n {vdd} 23.25n {vdd} 23.27n 0)
+vt2s t2s 0 dc 0 pwl(0 0 2.25n 0 2.27n {vdd} 8.25n {vdd} 8.27n 0 11.25n 0 11.27n {vdd} 23.25n {vdd} 23.27n 0)
+vt1s t1s 0 dc 0 pwl(0 0 2.25n 0 2.27n {vdd} 11.25n {vdd} 11.27n 0 17.25n 0 17.27n {vdd} 23.25n {vdd} 23.27n 0)
+vt0s t0s 0 dc 0 pwl(0 0 2.25n 0 2.27n {vdd} 14.25n {vdd} 14.27n 0 17.25n 0 17.27n {vdd} 23.25n {vdd} 23.27n 0)
 ren ens en 1k
 rt3 t3s t3 1k
 rt2 t2s t2 1k
@@ -68,15 +68,7 @@ rlon lon 0 1meg
 set noaskquit
 
 * Apply the VBIC qco workaround of the transient benches to every npn13G2 here
-altermod xpair.xq1:npn13g2_nx_vbic qco=0
-altermod xpair.xq2:npn13g2_nx_vbic qco=0
-altermod xdac.xqd:npn13g2_nx_vbic qco=0
-altermod xdet.xq1:npn13g2_nx_vbic qco=0
-altermod xdet.xq2:npn13g2_nx_vbic qco=0
-altermod xdet.xq3:npn13g2_nx_vbic qco=0
-altermod xdet.xq4:npn13g2_nx_vbic qco=0
-altermod xbuf.xq1:npn13g2_nx_vbic qco=0
-altermod xbuf.xq2:npn13g2_nx_vbic qco=0
+.include $ROOT/build/bench/dac_settle_npn.sp
 
 * Settle each code of the search in its own operating point
 let codes = vector(7)
@@ -143,7 +135,7 @@ while k < 7
     echo "dac_settle: code {$&code} settles to no tail current"
     quit 1
   end
-  let index = 1350 + 400 * k
+  let index = 1150 + 600 * k
   let i_now = i(vtail)[index]
   let v_now = v(nbias)[index]
   let i_ma = 1000 * i_now
