@@ -99,6 +99,7 @@ layout-png: build/gds/kokum_core.gds
 
 # Run the whole oscillator at typical
 main: all
+	@echo "main: the whole oscillator at tt calibrates band code 15 (osc), about 8 CPU minutes with no output until it ends"
 	signoff sim signoff/kokum.toml osc --corner tt
 
 # Run the project's own tests
@@ -118,3 +119,15 @@ signoff-run: all layout
 test: test-own signoff-run
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
+
+.PHONY: crossings amp-map
+
+# Run each block's shortest bench at the crossings of the ranges, outside CI (about 40 CPU minutes)
+crossings: all
+	@echo "crossings: 7 benches at 5 crossings, about 40 CPU minutes"
+	signoff run sweeps/crossings.toml
+
+# Map the tank amplitude against tail current at band codes 0, 15 and 31, outside CI (about 60 CPU minutes)
+amp-map: all
+	@echo "amp-map: 18 runs of about 3 CPU minutes"
+	signoff sim sweeps/amp_map.toml amp_map --corner tt,slow,fast --at band=0,15,31 --at temp=-20,85

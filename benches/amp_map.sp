@@ -8,9 +8,9 @@ KOKUM amp_map: tank amplitude against tail current at one band
 * enable and stepped tail code
 vens ens 0 dc 0 pwl(0 0 50p 0 70p {vdd})
 ren ens en 1k
-vt3 t3s 0 pwl(0 0 3.98n 0 4n {vdd})
+vt3 t3s 0 pwl(0 0 2.78n 0 2.8n {vdd})
 rt3 t3s t3 1k
-vt2 t2s 0 pwl(0 0 1.58n 0 1.6n {vdd} 2.78n {vdd} 2.8n 0)
+vt2 t2s 0 pwl(0 0 1.58n 0 1.6n {vdd} 2.78n {vdd} 2.8n 0 3.98n 0 4n {vdd})
 rt2 t2s t2 1k
 vt1 t1s 0 pwl(0 0 2.78n 0 2.8n {vdd})
 rt1 t1s t1 1k
