@@ -116,7 +116,7 @@ proc draw_ssap {} {
 
     # Open collectors and bases, contact the rings
     foreach x $unit(npn_x) {
-        rect m1 [expr {$x - 0.925}] 1.01 [expr {$x + 0.925}] 2.5
+        rect m1 [expr {$x - 0.925}] 1.01 [expr {$x + 0.925}] 2.05
         rect m1 [expr {$x - 0.975}] -2.5 [expr {$x + 0.975}] -1.02
         rect m1 [expr {$x - 2.4}] 3.15 [expr {$x + 2.4}] 3.51
         rect psc [expr {$x - 2.3}] 3.25 [expr {$x + 2.3}] 3.41
@@ -140,22 +140,23 @@ proc draw_ssap {} {
     set q1 [lindex $unit(npn_x) 1]
     set q2 [lindex $unit(npn_x) 2]
     set q4 [lindex $unit(npn_x) 3]
-    rect m3 -15.0 1.55 3.05 2.45
-    via [expr {$q3 - 0.25}] 1.45 [expr {$q3 + 0.25}] 1.85 1 5
-    via [expr {$q1 - 0.8}] 1.6 [expr {$q1 - 0.3}] 2.4 1 3
-    via [expr {$q2 - 0.85}] -0.4 [expr {$q2 - 0.35}] 0.4 2 3
-    rect m3 [expr {$q2 - 0.9}] -0.45 [expr {$q2 - 0.3}] 2.45
+    rect m3 -15.0 1.6 [expr {$q2 - 0.45}] 2.0
+    via [expr {$q3 - 0.2}] 1.6 [expr {$q3 + 0.2}] 2.0 1 5
+    via [expr {$q1 - 0.8}] 1.6 [expr {$q1 - 0.4}] 2.0 1 3
+    via [expr {$q2 - 0.85}] -0.4 [expr {$q2 - 0.45}] 0.4 2 3
+    rect m3 [expr {$q2 - 0.9}] -0.45 [expr {$q2 - 0.4}] 2.0
     via -14.92 2.28 -14.52 2.68 1 3
-    rect m3 -15.0 1.55 -14.47 2.73
+    rect m3 -14.97 1.6 -14.47 2.73
 
-    # Node B mirrors A one metal up
-    rect m4 -3.05 1.55 15.0 2.45
-    via [expr {$q4 - 0.25}] 1.45 [expr {$q4 + 0.25}] 1.85 1 5
-    via [expr {$q2 + 0.3}] 1.6 [expr {$q2 + 0.8}] 2.4 1 4
-    via [expr {$q1 + 0.35}] -0.4 [expr {$q1 + 0.85}] 0.4 2 4
-    rect m4 [expr {$q1 + 0.3}] -0.45 [expr {$q1 + 0.9}] 2.45
+    # Node B crosses A once, low between the series pair, to keep A and B apart
+    rect m4 [expr {$q2 + 0.4}] 1.6 15.0 2.0
+    via [expr {$q4 - 0.2}] 1.6 [expr {$q4 + 0.2}] 2.0 1 5
+    via [expr {$q2 + 0.4}] 1.6 [expr {$q2 + 0.8}] 2.0 1 4
+    via [expr {$q1 + 0.45}] -0.4 [expr {$q1 + 0.85}] 0.4 2 4
+    rect m4 [expr {$q1 + 0.4}] -0.2 [expr {$q2 + 0.9}] 0.2
+    rect m4 [expr {$q2 + 0.4}] -0.2 [expr {$q2 + 0.9}] 2.0
     via 14.52 2.28 14.92 2.68 1 4
-    rect m4 14.47 1.55 15.0 2.73
+    rect m4 14.47 1.6 15.0 2.73
 
     # Base of Q1 and Q4
     rect m2 -15.0 -2.55 10.5 -2.05
@@ -191,7 +192,7 @@ proc draw_ssap {} {
         via [expr {$far - 0.2}] 2.3 [expr {$far + 0.2}] 3.45 1 4
         via [expr {$far - 0.2}] -1.14 [expr {$far + 0.2}] -0.74 1 2
     }
-    rect m4 -25.55 3.05 25.55 3.5
+    rect m4 -25.55 3.15 25.55 3.45
     rect m2 -26.15 -1.19 -25.05 -0.69
     rect m2 23.5 -1.19 26.15 -0.69
     rect m2 23.5 -1.19 23.9 3.55
