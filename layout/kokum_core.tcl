@@ -148,15 +148,16 @@ proc draw_ssap {} {
     via -14.92 2.28 -14.52 2.68 1 3
     rect m3 -14.97 1.6 -14.47 2.73
 
-    # Node B crosses A once, low between the series pair, to keep A and B apart
-    rect m4 [expr {$q2 + 0.4}] 1.6 15.0 2.0
+    # Node B on metal 3 too, away from the MID strap; it crosses A once on metal 4, low between
+    # the series pair, to keep A and B apart
+    rect m3 [expr {$q2 + 0.4}] 1.6 15.0 2.0
     via [expr {$q4 - 0.2}] 1.6 [expr {$q4 + 0.2}] 2.0 1 5
     via [expr {$q2 + 0.4}] 1.6 [expr {$q2 + 0.8}] 2.0 1 4
     via [expr {$q1 + 0.45}] -0.4 [expr {$q1 + 0.85}] 0.4 2 4
     rect m4 [expr {$q1 + 0.4}] -0.2 [expr {$q2 + 0.9}] 0.2
     rect m4 [expr {$q2 + 0.4}] -0.2 [expr {$q2 + 0.9}] 2.0
-    via 14.52 2.28 14.92 2.68 1 4
-    rect m4 14.47 1.6 15.0 2.73
+    via 14.52 2.28 14.92 2.68 1 3
+    rect m3 14.47 1.6 15.0 2.73
 
     # Base of Q1 and Q4
     rect m2 -15.0 -2.55 10.5 -2.05
