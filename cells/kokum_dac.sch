@@ -54,7 +54,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 900 -150 0 0 {name=SP1 l=0.13u w=16u ng=2 m=1 mod
 C {lab_pin.sym} 920 -120 0 1 {name=l23 lab=PG}
 C {lab_pin.sym} 920 -180 0 1 {name=l24 lab=PQ}
 C {lab_pin.sym} 880 -150 0 0 {name=l25 lab=VSS}
-C {lab_pin.sym} 920 -150 0 1 {name=l26 lab=PQ}
+C {lab_pin.sym} 920 -150 0 1 {name=l26 lab=VDD}
 T {copy of SP, so MP1 and MP2 see equal drain voltages} 940 -115 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MP2 l=0.2u w=280u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -270 0 1 {name=l27 lab=PD}
@@ -66,8 +66,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -150 0 0 {name=SP l=0.13u w=160u ng=16 m=1 m
 C {lab_pin.sym} 1220 -120 0 1 {name=l31 lab=Y}
 C {lab_pin.sym} 1220 -180 0 1 {name=l32 lab=PD}
 C {lab_pin.sym} 1180 -150 0 0 {name=l33 lab=ENB}
-C {lab_pin.sym} 1220 -150 0 1 {name=l34 lab=PD}
-T {EN gate of the driver current, own n-well} 1240 -115 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 -150 0 1 {name=l34 lab=VDD}
+T {EN gate of the driver current, n-well on VDD like its copy SP1} 1240 -115 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=MD l=0.5u w=1600u ng=320 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -330 0 1 {name=l35 lab=Y}
 C {lab_pin.sym} 1520 -270 0 1 {name=l36 lab=VSS}

@@ -926,6 +926,11 @@ proc draw_dac {} {
     set units [llength $order]
     set rows $dac(rows)
     set columns [expr {($units + $rows - 1) / $rows}]
+
+    # Keep the centre cell unpaired for an odd count of units
+    if {$units % 2 && ($rows * $columns) % 2 == 0} {
+        incr columns
+    }
     set pairs {}
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
