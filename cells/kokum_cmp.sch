@@ -12,7 +12,7 @@ C {opin.sym} -400 -250 0 1 {name=p4 lab=CMP}
 C {iopin.sym} -400 -220 0 1 {name=p5 lab=VDD}
 C {iopin.sym} -400 -190 0 1 {name=p6 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 0 0 0 {name=MF1 l=0.25u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {12 um2 holds the follower share of offset near 1.5 mV; own well on LP} -100 50 0 0 0.2 0.2 {}
+T {12 um2 keeps the followers under 2 mV sigma of offset; own well on LP} -100 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} -80 -30 0 1 {name=l1 lab=LP}
 C {lab_pin.sym} -120 0 0 0 {name=l2 lab=INP}
 C {lab_pin.sym} -80 30 0 1 {name=l3 lab=VSS}
@@ -24,7 +24,7 @@ C {lab_pin.sym} 180 0 0 0 {name=l6 lab=INN}
 C {lab_pin.sym} 220 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=LN}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MB0 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {reference, about 11 uA at tt through RB0} 500 50 0 0 0.2 0.2 {}
+T {reference diode, 1 um long so MB1 and MB2 copy it closely} 500 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 -30 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 480 0 0 0 {name=l10 lab=PB}
 C {lab_pin.sym} 520 30 0 1 {name=l11 lab=PB}
@@ -42,12 +42,13 @@ C {lab_pin.sym} 1080 0 0 0 {name=l18 lab=PB}
 C {lab_pin.sym} 1120 30 0 1 {name=l19 lab=LN}
 C {lab_pin.sym} 1120 0 0 1 {name=l20 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MC1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {skewed to speed the strobe edge; about 6 fF on CLK} 1400 50 0 0 0.2 0.2 {}
+T {skewed to speed the strobe edge and keep CLK light} 1400 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 -30 0 1 {name=l21 lab=CLKB}
 C {lab_pin.sym} 1380 0 0 0 {name=l22 lab=CLK}
 C {lab_pin.sym} 1420 30 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 1420 0 0 1 {name=l24 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 300 0 0 {name=MC2 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak, as it only starts the reset} -100 350 0 0 0.2 0.2 {}
 C {lab_pin.sym} -80 270 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} -120 300 0 0 {name=l26 lab=CLK}
 C {lab_pin.sym} -80 330 0 1 {name=l27 lab=CLKB}
@@ -101,6 +102,7 @@ C {lab_pin.sym} 480 600 0 0 {name=l58 lab=OP}
 C {lab_pin.sym} 520 630 0 1 {name=l59 lab=ON}
 C {lab_pin.sym} 520 600 0 1 {name=l60 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 600 0 0 {name=ML4 l=0.13u w=12u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matches ML3} 800 650 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 570 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 780 600 0 0 {name=l62 lab=ON}
 C {lab_pin.sym} 820 630 0 1 {name=l63 lab=OP}
@@ -112,6 +114,7 @@ C {lab_pin.sym} 1080 600 0 0 {name=l66 lab=CLKD}
 C {lab_pin.sym} 1120 630 0 1 {name=l67 lab=XN}
 C {lab_pin.sym} 1120 600 0 1 {name=l68 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 600 0 0 {name=MR2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matches MR1} 1400 650 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 570 0 1 {name=l69 lab=VDD}
 C {lab_pin.sym} 1380 600 0 0 {name=l70 lab=CLKD}
 C {lab_pin.sym} 1420 630 0 1 {name=l71 lab=XP}
@@ -123,6 +126,7 @@ C {lab_pin.sym} -120 900 0 0 {name=l74 lab=CLKD}
 C {lab_pin.sym} -80 930 0 1 {name=l75 lab=ON}
 C {lab_pin.sym} -80 900 0 1 {name=l76 lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 900 0 0 {name=MR4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {matches MR3} 200 950 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 870 0 1 {name=l77 lab=VDD}
 C {lab_pin.sym} 180 900 0 0 {name=l78 lab=CLKD}
 C {lab_pin.sym} 220 930 0 1 {name=l79 lab=OP}
@@ -214,7 +218,7 @@ C {lab_pin.sym} 1380 1500 0 0 {name=l142 lab=QI}
 C {lab_pin.sym} 1420 1530 0 1 {name=l143 lab=CMP}
 C {lab_pin.sym} 1420 1500 0 1 {name=l144 lab=VDD}
 C {sg13g2_pr/rppd.sym} -100 1800 0 0 {name=RB0 w=0.5e-6 l=40e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {sets the reference from the supply} -70 1740 0 0 0.2 0.2 {}
+T {sets about 7 to 15 uA in MB0 over the corners} -70 1740 0 0 0.2 0.2 {}
 C {lab_pin.sym} -100 1770 0 0 {name=l145 lab=PB}
 C {lab_pin.sym} -100 1830 0 0 {name=l146 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 200 1800 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}

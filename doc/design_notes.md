@@ -60,8 +60,9 @@ regenerate. An NMOS-input StrongARM with a level-shifted second pair decided cor
 700 ps at slow, past the 0.5 ns between the strobe and the logic's sampling edge. The first design
 therefore used a double-tail latch.
 
-The comparator is now a StrongARM again, with an NMOS pair behind two PMOS source followers that share
-the same shift. Several attempts at slow with +-5 mV at 0.55 V showed where the time goes:
+The comparator then became a StrongARM again, with an NMOS pair behind two PMOS source followers that
+share the same shift. Its first version took 455.6 ps at slow and had an offset sigma of 8.0 to 9.0 mV.
+Earlier attempts at slow with +-5 mV at 0.55 V were these:
 
 | Attempt at slow | Result |
 |---|---|
@@ -70,15 +71,87 @@ the same shift. Several attempts at slow with +-5 mV at 0.55 V showed where the 
 | NMOS pair behind followers loaded by 0.5 um by 4 um PMOS devices | the pair's turn-on pulls the shifted inputs from 1.01 V to 0.49 V, and the outputs split after about 480 ps |
 | followers on 7 kOhm rppd loads with 150 fF MIM decoupling | 330 to 350 ps, but the shifted difference settles too slowly for alternating inputs |
 | NMOS pair of the same size as dummies, source and drain on the clock, on each shifted input | the kick is cancelled, but the clock buffer carries the load and reset no longer completes |
-| followers without decoupling, two-stage clock buffer, wide latch | 455 ps, 0.33 mA |
+| followers on 7 kOhm rppd loads, two-stage clock buffer, 6 um latch | 455.6 ps, 0.33 to 0.46 mA |
 
-Two effects dominate. The pair's channel charge, drawn from the follower outputs when the tail turns
-on, moves the shifted inputs by up to 0.5 V, which only a large capacitance or dummy devices in
-antiphase absorb. At slow, both latch inverters cross near 0.55 V, where the NMOS and PMOS are barely
-above threshold, so regeneration runs with a time constant of about 55 ps. The followers also keep only
-0.6 of the input difference, because a 7 kOhm load has little headroom against their one Vgs of
-shift. At slow the decision takes 455 ps at -20 C and 408 ps at 85 C, and CMP settles after the
-falling edge at which `cmp_alt` reads it. This stays on the open list.
+### Where the time went
+
+In that last version the clock buffer took 71 ps at slow, XN fell within another 42 ps, and the
+outputs then sat near 0.57 V for about 320 ps while they split. Both latch inverters cross there with
+the NMOS and PMOS barely above threshold, and the difference that the pair had built before that point
+was about 2 mV for 5 mV at the input. The followers kept only 0.6 of the input on their 7 kOhm loads,
+and the pair, with its gates near 1 V and T near 0 V, integrates with a low gm/Id. The outputs also carried 3 um
+reset devices, which loaded them more than the latch itself.
+
+### What was changed
+
+Each row below adds one change to the row above. The decision is the longest over the ten strobes of
+`cmp_alt` at slow, -20 C, and the offset is the sigma of ten samples of `cmp_mm` at tt.
+
+| Change | Decision at slow | Wrong decisions | Offset sigma |
+|---|---|---|---|
+| first version | 455.6 ps | 0 | 8.0 mV |
+| reset devices on ON, OP, XN and XP of 1 um, 4 um latch, 16 um tail | 439 ps | 5 (CMP held 1) | |
+| 1 um PMOS equalizers across ON and OP and across XN and XP | 433 ps | 0 | |
+| PMOS current-source loads on the followers (2 um by 1 um, from an rppd reference) | 411 ps | 0 | |
+| skewed clock buffer, 6 um NMOS then 24 um PMOS | 395 ps | 0 | 7.6 mV |
+| followers from 16 um to 48 um | 377 ps | 0 | 8.3 mV |
+| latch of 12 um in four fingers, 4 um equalizer across ON and OP | 363 ps | 0 | 4.9 mV |
+| input pair from 16 um to 32 um | 356 ps | 0 | 3.9 mV |
+| smaller clock buffer (4 um NMOS, 16 um PMOS) and larger wire estimates | 361 ps | 0 | 3.4 mV |
+
+The 16 um tail pulls T low within the kick, so the pair keeps its drive. The wider followers shift
+less and hold LP and LN harder against the kick, and the fingered latch and pair load their nodes less
+than their area suggests. The last row lowered the current at fast from 529 to 494 uA.
+
+Note that the small reset devices alone left the outputs 20 mV apart at the next strobe, so every
+decision repeated the first one and CMP stayed at 1. The equalizers remove that memory without loading
+the outputs. With +-1 mV instead of +-5 mV, `cmp_alt` still reads every decision correctly at fast, but
+at slow the second decision, the first reversal after the strobe from rest, repeats the first one. The
+followers recover too slowly from that first, larger kick. Loads of 3 um instead of 2 um fix it, at
+23 uA more at slow and 529 uA in all at fast, so they were not kept against the 0.5 mA budget. A weaker second clock
+stage (4 um NMOS) together with 0.5 um XN reset devices brought the memory back (4 and 5 errors), and a
+latch NMOS twice as wide as its PMOS moved the trip point and failed the same way. A weaker tail (2 um,
+553 ps), a 30 to 100 fF MIM on LP and LN (slower by 15 to 25 ps) and a longer latch NMOS (0.18 um,
+slower by 33 ps) did not help.
+
+### Offset
+
+The offset was split by running `cmp_mm` with mismatch on one group of devices only (10 seeds on the
+first version, 6 to 8 on the others). The latch NMOS dominates because the pair builds little gain
+before the latch turns on.
+
+| Devices with mismatch | First version, tt | 4 um latch, tt | Present, fast |
+|---|---|---|---|
+| followers MF1, MF2 | 2.4 mV | 2.2 mV | 1.8 mV |
+| input pair MI1, MI2 | 4.3 mV | 3.1 mV | 2.4 mV |
+| latch ML1 to ML4 | 3.7 mV | 3.4 mV | 2.3 mV (NMOS only) |
+| follower loads | 1.1 mV | 0.3 mV | |
+| reset devices | 1.8 mV | 0.5 mV | |
+
+A pair of 11 um2 (0.35 um long) or a 16 um latch NMOS moved the offset by less than the spread of ten
+samples and cost 20 to 40 ps at slow, so neither was kept.
+
+### Results
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Longest decision, -20 / 85 C, ps | 236.4 / 240.8 | 361.2 / 331.0 | 178.3 / 192.9 | at most 400 |
+| Wrong decisions of 10, -20 / 85 C | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
+| Offset sigma over 10 samples, mV | 3.37 | 3.01 | 4.05 | |
+| Offset, mean plus 3 sigma / mean minus 3 sigma, mV | 11.8 / -8.4 | 10.4 / -7.7 | 14.1 / -10.2 | at most 10 |
+| Supply current, -20 / 85 C, uA | 425 / 432 | 360 / 365 | 485 / 494 | about 500 |
+| Input capacitance at INP, reset / strobe, fF | 22.9 / 24.0 | 25.7 / 27.0 | 21.2 / 22.4 | hold at least 15 times |
+
+The supply current is the average over the ten strobes of `cmp_alt`, of which 36 to 73 uA is the
+followers and their reference. The input capacitance is read from `.ac` with CLK held low or high, so
+the 0.5 pF hold is 18.5 times the largest value. The kick at each strobe moves both holds together by
+up to 18 mV through the 200 Ohm source of the benches, and their difference by under 0.3 mV.
+
+The decision time is met with 39 ps to spare at slow. The offset misses 10 mV at 3 sigma at every
+corner, by 0.4 to 4.1 mV, and stays on the open list. The worst corner (14.1 mV) still fits the 15 mV that the amplitude
+budget allows for the detector and comparator together, as long as the detector adds no more than
+about 5 mV at 3 sigma in quadrature. A lower offset needs more gain ahead of the latch, since larger devices now cost
+decision time faster than they remove offset.
 
 ## Detector sink gated in its source
 
