@@ -1,4 +1,5 @@
 KOKUM buf_drive: LO buffer driven through the tank's impedance into the LO load
+.include $ROOT/benches/kokum_iref.sp
 .include $ROOT/spice/lo_load.sp
 .csparam vhalf={vdd/2}
 
@@ -6,8 +7,7 @@ KOKUM buf_drive: LO buffer driven through the tank's impedance into the LO load
 vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
 cdec vdd 0 1n
-iref vdd iref 50u
-riref vdd iref 1meg
+xiref vdd iref kokum_iref_source
 vens ens 0 pwl(0 0 20p 0 40p {vdd})
 ren ens en 1k
 vt t 0 0

@@ -1,4 +1,5 @@
 KOKUM core_ac: small-signal overlap of adjacent band codes on the core
+.include $ROOT/benches/kokum_iref.sp
 .csparam vdd_value={vdd}
 .include $ROOT/spice/kokum_coil.sp
 .include $ROOT/build/layout/kokum_wiring.sp
@@ -9,8 +10,7 @@ KOKUM core_ac: small-signal overlap of adjacent band codes on the core
 vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
 cdec vdd 0 1n
-iref vdd iref 50u
-riref vdd iref 1meg
+xiref vdd iref kokum_iref_source
 vb vb 0 1.09
 vtgt vtgt 0 {vdd+0.25}
 ven en 0 {vdd}

@@ -1,4 +1,5 @@
 KOKUM dac_settle: tail current at each strobe of a search against its settled value
+.include $ROOT/benches/kokum_iref.sp
 .include $ROOT/build/cells/kokum_pair.spice
 .include $ROOT/build/cells/kokum_dac.spice
 .csparam vdd_value={vdd}
@@ -15,8 +16,7 @@ rsup vsup vdd 0.5
 cdec vdd 0 1n
 
 * reference current with its source's output resistance
-iref vdd iref 50u
-riref vdd iref 1meg
+xiref vdd iref kokum_iref_source
 
 * VB generator as in the oscillator fixture
 ivb vdd vbg 250u

@@ -1,4 +1,5 @@
 KOKUM det_mm: detector and comparator error at the target amplitude
+.include $ROOT/benches/kokum_iref.sp
 .csparam vdd_value={vdd}
 .options method=gear reltol=1e-4
 
@@ -8,8 +9,7 @@ rsup vsup vdd 0.5
 cdec vdd 0 1n
 
 * NBIAS from a diode matched to the DAC's reference, fed by IREF
-iref vdd nbias 50u
-riref vdd nbias 1meg
+xiref vdd nbias kokum_iref_source
 xmref nbias nbias 0 0 sg13_lv_nmos w=20u l=0.5u ng=4 m=1
 
 * tank at the target, 0.5 V differential peak at 60 GHz around VDD, 75 Ohm a side

@@ -6,6 +6,7 @@
 .include $ROOT/spice/kokum_coil.sp
 .include $ROOT/build/layout/kokum_wiring.sp
 .include $ROOT/spice/lo_load.sp
+.include $ROOT/benches/kokum_iref.sp
 
 * supply through its bond wire resistance
 vsup vsup 0 {vdd}
@@ -13,8 +14,7 @@ rsup vsup vdd 0.5
 cdec vdd 0 1n
 
 * reference current with its source's output resistance
-iref vdd iref 50u
-riref vdd iref 1meg
+xiref vdd iref kokum_iref_source
 
 * VB generator: a diode-connected npn13G2 at the pair's current density plus 270 mV of rppd, which keeps 0.15 V on E at slow, 85 C and the top of the DAC range
 ivb vdd vbg 250u
