@@ -27,7 +27,7 @@ renable enables enable 1k
 
 .control
 save v(xdut.tp) v(xdut.tn) v(en) v(done) v(over) v(short) v(cmp) v(t3) v(t2) v(t1) v(t0)
-save v(vdd) v(vsup) v(iref) @b.xiref.biref[i] v(vb) v(vbg) v(vtgt) v(vtgts) v(lop) v(lon) v(xdut.nbias)
+save v(vdd) v(vsup) v(iref) v(vb) v(vbg) v(vtgt) v(vtgts) v(lop) v(lon) v(xdut.nbias)
 save v(xdut.e) v(xdut.xcore.xpair.bp) v(xdut.xcore.xpair.bn) v(xdut.xbuf.e)
 save v(xdut.xcore.xvar.gp) v(xdut.xcore.xvar.gn) v(vtune_pin) v(xdut.vdet) v(xdut.vrep)
 .include $ROOT/build/bench/npn_saves.sp
@@ -83,7 +83,7 @@ let amp = (vd_max - vd_min) / 2
 let amp_err_pct = 100 * abs(amp - vtarget) / vtarget
 
 * supply and bias pins
-let p_pin = v(vdd) * (v(vsup) - v(vdd)) / 0.5 + v(iref) * (@b.xiref.biref[i] + (v(vdd) - v(iref)) / 1meg)
+let p_pin = v(vdd) * (v(vsup) - v(vdd)) / 0.5 + v(iref) * (50u + (v(vdd) - v(iref)) / 1meg)
 let p_pin = p_pin + v(vb) * (v(vbg) - v(vb)) / 1k + v(vtgt) * (v(vtgts) - v(vtgt)) / 1k
 meas tran p_avg avg p_pin from=$&t_first to=$&t_last
 let power_mw = p_avg * 1e3

@@ -1,7 +1,7 @@
 * KOKUM reference current source
-* A PTAT reference, 50 uA at 27 C, with its output resistance.
+* A constant 50 uA reference with its output resistance.
 
 .subckt kokum_iref_source VDD OUT
-biref VDD OUT i={50u*(temper+273.15)/300.15}
+iref VDD OUT 50u
 riref VDD OUT 1meg
 .ends kokum_iref_source

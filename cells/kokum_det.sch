@@ -29,14 +29,14 @@ C {sg13g2_pr/cap_cmim.sym} 500 0 0 0 {name=C1 model=cap_cmim w=18.3e-6 l=18.3e-6
 T {0.5 pF hold: over 15x the comparator input} 530 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 -30 0 0 {name=l9 lab=VDET}
 C {lab_pin.sym} 500 30 0 0 {name=l10 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {EN switch in the drain, so the mirror source stays at VSS} 800 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -30 0 1 {name=l11 lab=VDET}
 C {lab_pin.sym} 780 0 0 0 {name=l12 lab=EN}
 C {lab_pin.sym} 820 30 0 1 {name=l13 lab=DS}
 C {lab_pin.sym} 820 0 0 1 {name=l14 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=M2 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {2x reference: 100 uA sink} 1100 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 0 0 0 {name=M2 l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 200 uA sink: the 0.5 pF hold falls 0.4 V/ns, so it follows a step down of the tail within the 0.5 ns before a strobe} 1100 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 -30 0 1 {name=l15 lab=DS}
 C {lab_pin.sym} 1080 0 0 0 {name=l16 lab=NBIAS}
 C {lab_pin.sym} 1120 30 0 1 {name=l17 lab=VSS}
@@ -56,12 +56,12 @@ C {sg13g2_pr/cap_cmim.sym} 500 300 0 0 {name=C2 model=cap_cmim w=18.3e-6 l=18.3e
 T {same hold as C1} 530 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 270 0 0 {name=l27 lab=VREP}
 C {lab_pin.sym} 500 330 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M3 l=0.13u w=19u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M3 l=0.13u w=38u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l29 lab=VREP}
 C {lab_pin.sym} 780 300 0 0 {name=l30 lab=EN}
 C {lab_pin.sym} 820 330 0 1 {name=l31 lab=RS}
 C {lab_pin.sym} 820 300 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=M4 l=0.5u w=380u ng=76 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=M4 l=0.5u w=760u ng=152 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {9.5x the detector sink: each replica device carries the peak current of Q1 or Q2, so VREP equals VDET at target; 7.25x left the detector 7 mV low} 1100 350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 270 0 1 {name=l33 lab=RS}
 C {lab_pin.sym} 1080 300 0 0 {name=l34 lab=NBIAS}

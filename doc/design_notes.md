@@ -198,16 +198,18 @@ At slow, band code 31 (`cal_lo`), the search returned tail code 7, its confirmat
 tank settled at 0.393 V, 21% below target. The first trial (0111) is strobed two cycles after the
 oscillator is enabled, while the detector still holds the peak of the start-up overshoot, because its
 100 uA sink lets the 0.5 pF hold fall by only 0.2 V/ns. That trial read 1, and every later trial
-read 0. The fix is a longer first trial, or a faster droop of the hold during start-up. It is not
-made yet and stays on the open list.
+read 0. The logic now judges the first trial only on the strobe 3.5 ns after EN reaches the pins (six
+falling edges after the search starts), when the tank and the hold have settled. With that wait,
+`cal_lo` at slow calibrated band code 31 to tail code 11 at 0.508 V (1.6% high, first DAC, 2026-12-20),
+and the logic's testbench keeps the case `first_trial_after_overshoot`, whose comparator reads 1 for
+2.5 ns after EN.
 
 ## Least tail current at the fast corner
 
 At fast (85 C), band code 0 at tail code 0 swings 0.80 V, and both band code 0 and the 60 GHz band
-calibrate to tail code 0 with `over` set (48.5% and 6.8% high). The bank's on-state Q and the pair's
-gain are both highest there, so the needed current spreads by more than the DAC's fixed 27:12. The
-unit current, the fixed segment or a corner-tracking reference must change, and the amplitude row of
-the model will judge it. It stays on the open list.
+calibrated to tail code 0 with `over` set (48.5% and 6.8% high) on the first design. Part of it was the
+first DAC, whose tail read up to 24% high before NBIAS settled. The rest is the spread of the needed
+current, which the note "Needed tail current" below works through.
 
 ## Tail current judged before NBIAS settled
 
@@ -300,3 +302,68 @@ The mirror is unchanged at L = 0.5 um, so the DAC's output still rises by about 
 | slow, 85 C | 3.024 | 3.221 | 3.917 | 30% |
 | fast, -20 C | 3.271 | 3.452 | 4.368 | 34% |
 | fast, 85 C | 3.471 | 3.696 | 4.563 | 31% |
+
+## Needed tail current
+
+The tank amplitude grows linearly with the tail current above a threshold, A = k Rp (I - I0). On the
+schematic with the first coil (51 pH), a stepped tail current gave k = 0.83 to 0.93 at band codes 0, 15
+and 31, every corner and both temperature ends, so the conversion itself hardly spreads. The spread of
+the needed current came from Rp (109 to 243 Ohm, 2.2:1) and from I0, the start-up threshold, which rose
+from about 0 at fast, -20 C to 2.2 mA at slow, 85 C, band code 31, because gm falls with temperature and
+only part of the swing reached the bases. The base coupling grew from 54 to 96 fF, which cut I0 there
+to 0.9 mA, and VB rose by 60 mV (270 mV of rppd in the generator), which holds E above 0.15 V at the top
+of the range. That gave a spread of 2.6:1.
+
+The drawn wiring then forced the coil down to 26.5 pH (see "Wiring of the drawn tank"). At band code 0,
+fast, -20 C the tank's Rp rose to 275 Ohm and code 0 of the first unit swung 0.80 V, while at band code 31,
+slow, 85 C Rp fell to 105 Ohm and code 15 swung only 0.36 V (`amp_map`, schematic with the drawn loads).
+The needed current then spans about 2.1 to 6.8 mA, 3.2:1, so a constant IREF cannot keep both range ends
+within 20%. The bench IREF now follows a PTAT law (50 uA at 27 C, 42 uA at -20 C, 60 uA at 85 C), as an
+on-chip PTAT reference gives it, and the DAC unit is 208 uA at 27 C. The cold corners, which need the
+least current, get the least, and the hot ones the most, which folds the temperature part of the spread
+into the DAC's 27:12.
+
+## Wiring of the drawn tank
+
+The schematic carried 10 fF of estimated wiring on each of TP and TN. The first drawn core, a single
+column of 31 units with 19 um TopMetal2 spines, extracted 82.8 fF on TP (26.1 fF to VSS, 14.5 fF to TN,
+4.9 fF to E under TP alone), and every unit's inner node gained about 6 fF. The tank's code-31 to code-0
+capacitance ratio fell from 1.70 to 1.34, and with the coil at 47 pH band code 0 reached only 51.45 GHz at
+slow, 85 C and band code 31 47.40 GHz at fast, 85 C (`.ac` on the extraction). Two more passes split the
+column about the pair, narrowed the spines to 13 um at 20 um, took E off TopMetal1 and shortened the
+inner nodes: TP and TN now carry 65 fF (25.5 fF to VSS, 6.5 fF between them) and each inner node about
+5 fF, with 10.4 pH of wiring inductance in series with the bank. The ratio of band code 0 at slow to band
+code 31 at fast, both at 85 C and with one coil, rose from 1.085 to 1.098 on the extraction (`.ac`),
+against the 1.086 that 63 and 58 GHz need with no margin at all.
+
+In the oscillating tank the span is smaller still, because band code 31 at fast, -20 C runs highest and
+the large-signal frequencies sit below the small-signal ones. With the coil at 26.5 pH, band code 0 at
+slow, 85 C reads 64.41 GHz (2.2% over 63 GHz) and band code 31 at fast, -20 C 60.23 GHz, over 58 GHz
+(`tune_hi`, `tune_lo`, schematic with the drawn loads, 2026-12-21), a ratio of 1.069 against 1.086. The
+coil keeps the top row with its margin, and the bottom row stays on the open list. The
+levers left are a unit floorplan with the bias resistors beside the shunt devices (each fF off an inner
+node moves the ratio by about 0.013), a larger varactor swing, which widens every band at the low end,
+and a larger unit MIM, which raises the switched share at the cost of the unit's Q.
+
+## Extracted core in a transient
+
+With the layout key set, `tune_hi` at slow, 85 C on Magic's extraction did not finish within 20 CPU
+minutes, against about 2 minutes on the schematic. The extraction holds every MOS finger as a device
+(1310 of them, 160 of them dummies) and 6989 capacitances, 4796 of them under 0.1 fF. Moving the
+coupling capacitances under 0.5 fF to ground gave 51 s for 0.4 ns of simulation, still four times the
+schematic, and joining the fingers into single devices made it slower (234 s). The benches therefore
+simulate the schematic core with the drawn wiring back-annotated as the kit's cparasitic loads
+(`spice/kokum_core_loads.sed`: the tank spines, the TP-TN coupling and every unit's inner nodes, from
+the extraction), and the extraction itself is simulated by `core_ac` in the core's configuration. The
+transistor rows on the extraction stay on the open list.
+
+## Logic delay and trial timing
+
+The routed logic is held to 1.0 ns from CLK's falling edge to its outputs, so a code lands on the DAC
+1.0 ns after the edge that issued it and the next strobe judges it 0.5 ns later. A strobe's decision
+is held by the comparator's SR latch until the next strobe has decided, so the logic captures CMP on
+the rising edge after the strobe, with about 0.6 ns of setup, and uses it on the next falling edge. A
+trial therefore takes three cycles, and a whole search with its two confirmations 21 cycles after the
+first trial's wait. The calibrating runs grew from 21.3 to 30.7 ns of simulated time, and their step went
+from 0.75 to 1 ps to keep each run near 10 CPU minutes. The calibrating runs' frequencies therefore read
+about 1.3% low, and the tuning benches keep 0.75 ps.
