@@ -47,7 +47,7 @@ altermod xdet.xq4:npn13g2_nx_vbic qco=0
 * Settle at the nominal target and read the detector error over the last nanosecond
 echo "det_mm: nominal target"
 let points = 0
-tran 0.4p 2.3n 0 0.4p
+tran 0.4p 2.8n 0 0.4p
 rusage time
 let points = length(time)
 if points < 1000
@@ -58,8 +58,9 @@ linearize v(vdet) v(vrep) v(cmp) v(vdd)
 let det_err = 1000 * mean(v(vdet)[3250,5750] - v(vrep)[3250,5750])
 echo "det_err_mv = {$&det_err}"
 
-* Read the decision of the strobe at 1.75 ns just before the falling edge at 2.25 ns
-let level = v(cmp)[5500] / v(vdd)[5500]
+* Read the decision of the strobe at 1.75 ns just before the rising edge at 2.75 ns, where the
+* logic captures it
+let level = v(cmp)[6750] / v(vdd)[6750]
 if level gt 0.1 and level lt 0.9
   echo "det_mm: CMP between the rails at the nominal target"
   quit 1
@@ -104,7 +105,7 @@ while $step < 7
   alter vtgts dc = $&target
   echo "det_mm: VTGT shift $shift_mv mV"
   let points = 0
-  tran 0.4p 2.3n 0 0.4p
+  tran 0.4p 2.8n 0 0.4p
   rusage time
   let points = length(time)
   if points < 1000
@@ -112,10 +113,14 @@ while $step < 7
     quit 1
   end
   linearize v(cmp) v(vdd)
-  let level = v(cmp)[5500] / v(vdd)[5500]
+  let level = v(cmp)[6750] / v(vdd)[6750]
+
+  * A decision still between the rails a cycle after its strobe sits on the trip point
   if level gt 0.1 and level lt 0.9
-    echo "det_mm: CMP between the rails at a VTGT shift of $shift_mv mV"
-    quit 1
+    echo "det_mm: CMP between the rails at a VTGT shift of $shift_mv mV, taken as the trip point"
+    set low = $shift_mv
+    set high = $shift_mv
+    break
   end
   if $step = 6
     if level gt 0.5

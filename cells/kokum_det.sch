@@ -56,13 +56,13 @@ C {sg13g2_pr/cap_cmim.sym} 500 300 0 0 {name=C2 model=cap_cmim w=18.3e-6 l=18.3e
 T {same hold as C1} 530 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 270 0 0 {name=l27 lab=VREP}
 C {lab_pin.sym} 500 330 0 0 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M3 l=0.13u w=38u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=M3 l=0.13u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l29 lab=VREP}
 C {lab_pin.sym} 780 300 0 0 {name=l30 lab=EN}
 C {lab_pin.sym} 820 330 0 1 {name=l31 lab=RS}
 C {lab_pin.sym} 820 300 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=M4 l=0.5u w=760u ng=152 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {9.5x the detector sink: each replica device carries the peak current of Q1 or Q2, so VREP equals VDET at target; 7.25x left the detector 7 mV low} 1100 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=M4 l=0.5u w=600u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {7.5x the detector sink: each replica device carries the peak current of Q1 or Q2, so VREP equals VDET at target (5.9x and 9.5x read 13 mV off either way)} 1100 350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 270 0 1 {name=l33 lab=RS}
 C {lab_pin.sym} 1080 300 0 0 {name=l34 lab=NBIAS}
 C {lab_pin.sym} 1120 330 0 1 {name=l35 lab=VSS}
