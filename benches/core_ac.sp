@@ -55,7 +55,7 @@ while band < 32
   foreach end 0 1
     let level = $end * vdd_value
     alter vtune dc = $&level
-    ac lin 351 45g 80g
+    ac lin 141 45g 80g
     let reactance = imag(v(tp) - v(tn))
     meas ac f_zero when reactance=0 fall=1
     if $end = 0

@@ -2,10 +2,13 @@ KOKUM design review
 ===================
 
 The plan was reviewed before any circuit was designed, by hand calculation from the specification,
-the locked limits and the kit's device models (R1 to R10), and again later on the plan alone (1 to 3).
+the locked limits and the kit's device models (R1 to R10), again later on the plan alone (1 to 3), and
+a second time after the first whole circuit had run at typical (R11 to R22).
 Each row gives the failing case, its severity, the fix now in the design or the reason for none, and
 the bench or run that covers it. Benches are run with ``signoff sim signoff/kokum.toml BENCH --corner
-CORNER``, and their figures are from the schematic, on 2026-12-20.
+CORNER``. Figures of R1 to R10 and 1 to 3 are from the schematic on 2026-12-20, and those of R11 to R22
+from the schematic carrying the drawn core's wiring loads, or from the extraction where a row says so,
+on 2026-12-21.
 
 .. list-table::
    :header-rows: 1
@@ -110,3 +113,83 @@ CORNER``, and their figures are from the schematic, on 2026-12-20.
      - The model is not built yet. Its fit must compare the varactor span at code 31 with VTUNE at both
        ends at every corner and fail on a span error of more than a few percent.
      - Open with the model.
+   * - R11
+     - The needed tail current spread past the DAC's 27:12. At 12 units band code 0 swung 0.32 V at
+       slow, 85 C and 0.98 V at fast, -20 C, and calibration ended with ``over`` at tt and fast.
+     - serious
+     - The conversion A / (I Rp) was found to stay within 0.83 to 0.93, so the spread came from Rp and
+       from the start-up threshold. The base coupling grew to 96 fF and VB rose by 60 mV, which gave
+       2.6:1 on the first tank. The drawn wiring then forced the coil to 26.5 pH, and the spread grew to
+       about 3.2:1, so the unit is 215 uA and the range ends sit near 20% at the worst corners. Band code
+       31 at slow, 85 C stays outside 20% (open).
+     - ``make amp-map`` (table in the amplitude notes); ``cal_hi`` and ``cal_lo`` amplitude rows at every
+       corner; ``over`` and ``short`` printed by every calibrating bench.
+   * - R12
+     - The tail current was judged before NBIAS settled (24% high 8 ns after EN).
+     - serious
+     - NBIAS is driven from about 30 Ohm by a gated diode while EN is high, and the bits are steered
+       between E and a dummy node. The error at a strobe fell from 48 to 87% to 0.3 to 2.4%. The rest
+       comes from VB's 1 kOhm, 10 pF source, which settles in about 20 ns after the pair's base current
+       changes (open).
+     - ``dac_settle`` at every corner and both temperature ends; NBIAS printed at every strobe by
+       ``osc``, ``cal_hi`` and ``cal_lo``.
+   * - R13
+     - Routed logic cannot meet the 0.48 ns output delay that the transistor runs assumed.
+     - serious
+     - Every transistor run gives the logic's outputs the flow's budget of 1.0 ns. A trial takes three
+       cycles: the code lands 1.0 ns after its falling edge, the next strobe judges it 0.5 ns later,
+       and CMP is captured on the rising edge after that strobe, with about 0.6 ns of setup.
+     - ``osc``, ``cal_hi`` and ``cal_lo`` with the delayed outputs; the logic's testbench with 1 ns
+       output delay and a 0.4 ns comparator.
+   * - R14
+     - The wiring inductance between coil and bank takes the top margin, and a capacitance-only
+       extraction does not see it.
+     - serious
+     - The layout script prints the feed and spine lengths and the loop inductance, (mu0/pi) len
+       acosh(d/w), and writes 10.4 pH (each branch's feed plus a third of its spine, the two branches in
+       parallel) into an include that stands between coil and core in every bench. The coil is 26.5 pH.
+     - ``tune_hi`` at slow, 85 C (64.41 GHz, schematic with the drawn loads); the script's printout.
+   * - R15
+     - The model-fit accuracy and the CI time do not fit together.
+     - serious
+     - Unchanged: the model is not built yet, and its fit will extrapolate from 0.75 and 0.5 ps runs.
+     - Open with the model.
+   * - R16
+     - A StrongARM cannot decide after CLK falls.
+     - moderate
+     - The StrongARM decides within 361 ps at slow, -20 C and 5 mV, measured inside the cell.
+     - ``cmp_alt`` decision time at every corner and both temperature ends (row
+       ``comparator_decision_time``).
+   * - R17
+     - The bottom overlap is about half the plan's figure.
+     - moderate
+     - The varactor's swing grew to about 9 fF a side (5.2/0.5 um PMOS on 63 fF MIMs).
+     - ``core_ac`` on the extraction in the core's configuration (schematic: 585 MHz or more at 27 C).
+   * - R18
+     - Extracted wiring stays at its typical value at the cap corners.
+     - moderate
+     - Covered by the top margin, which the coil holds at 2.2%.
+     - ``tune_hi`` at slow, 85 C.
+   * - R19
+     - The comparator was not the specification's StrongARM.
+     - moderate
+     - A StrongARM with one clocked tail, an NMOS pair behind PMOS source followers, a cross-coupled latch
+       with reset devices and equalizers, and an SR latch holding CMP through reset.
+     - ``cmp_alt`` and the decision rows at every corner.
+   * - R20
+     - The first trial read the start-up overshoot (slow, band code 31, 21% low).
+     - moderate
+     - The first trial is judged on the strobe 3.5 ns after EN reaches the pins.
+     - ``cal_lo`` at slow; the testbench case ``first_trial_after_overshoot``.
+   * - R21
+     - A hand-written device list misses extracted devices.
+     - moderate
+     - The qco workaround, the saves and the stress lines are generated at build time from the simulated
+       netlist by ``benches/npn_list.tcl``, and each transient run checks its own netlist's npn13G2
+       devices against its qco lines and fails on a difference.
+     - Every transient bench (``npn_devices`` printed); ``tests/npn/run.tcl``.
+   * - R22
+     - The calibrating runs took 18 to 21 CPU minutes.
+     - moderate
+     - The calibrating runs use 1 ps steps and save only the nodes they measure.
+     - The run-time table from the clean-clone run.

@@ -11,7 +11,9 @@ buffers the tank into a mixer's LO port. The supply is 1.2 V +-5% from -20 to 85
 ```
                  VDD (centre tap)
                       |
-              +---- coil ----+            lumped, 51 pH, Q 15 at 60 GHz
+              +---- coil ----+            lumped, 26.5 pH, Q 15 at 60 GHz
+              |              |
+              +- wiring L ---+            drawn feed and spines, 10.4 pH
               |              |
        TP ----+--------------+---- TN
         |  |  |  |        |  |  |  |
@@ -24,7 +26,7 @@ buffers the tank into a mixer's LO port. The supply is 1.2 V +-5% from -20 to 85
         |                               +--> CMP --> kokum_cal --> T3..T0, EN
       pair (VB) --- E --- tail capacitor
                     |
-            tail DAC: 12 fixed units + 4 binary bits of 200 uA, from IREF, gated by EN
+            tail DAC: 12 fixed units + 4 binary bits of 215 uA, from IREF, gated by EN
 ```
 
 ## Results
@@ -60,8 +62,8 @@ than the DAC's least current. Both are open, with every row not met and every pa
 ## Getting started
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice 45 with its d_cosim
-libraries for Icarus (`ivlng.so`, `ivlng.vpi`), Icarus Verilog, tclsh, GNU make, and the sign-off
-command `signoff`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
+libraries for Icarus (`ivlng.so`, `ivlng.vpi`), Icarus Verilog, Magic, KLayout, tclsh, GNU make, and
+the sign-off command `signoff`. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
 that every failure is on the open list.
 
 To build every netlist and run the whole oscillator at typical, calibrating itself and printing its
@@ -73,8 +75,9 @@ To run the tests, as CI does (`.ci/run` calls this after installing its packages
 
     make test
 
-`make test` runs the calibration logic's testbench in Icarus, the tests of the Leeson estimate, then
-`signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. The clean-clone run
+`make test` runs the calibration logic's testbench in Icarus, the tests of the Leeson estimate and of
+the npn13G2 lister, then `signoff run` on each configuration in `signoff/`, and prints
+`signoff/pending`. `make crossings` and `make amp-map` run the longer sweeps outside CI. The clean-clone run
 on 2026-12-20 took 24 minutes on 8 cores.
 
 ## Design
@@ -86,9 +89,10 @@ on 2026-12-20 took 24 minutes on 8 cores.
 | `rtl/kokum_cal.sv` | the calibration logic |
 | `layout/` | the core's Magic script (`make layout`), its PCell generator and the picture script (`make layout-png`) |
 | `benches/` | ngspice benches and the Leeson script |
-| `signoff/` | the sign-off configuration, its locked limits and the open list |
-| `tests/` | the logic's testbench and the Leeson tests, with their inputs in `tests/cases/` |
-| `doc/` | [design notes](doc/design_notes.md), [design review](doc/design_review.rst), [run times](doc/runtime.md) |
+| `signoff/` | the sign-off configurations (the IP, and the drawn core), the locked limits and the open list |
+| `sweeps/` | configurations run by make targets outside CI: the crossings of the ranges and the amplitude map |
+| `tests/` | the logic's testbench, the Leeson and npn list tests with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | [design notes](doc/design_notes.md), [design review](doc/design_review.rst), [amplitude map](doc/amplitude.md), [crossings](doc/crossings.md), [run times](doc/runtime.md), the core's layout picture |
 
 ### Pins
 
@@ -99,8 +103,8 @@ on 2026-12-20 took 24 minutes on 8 cores.
 | B4..B0 | in | CMOS | band code; 0 is the highest frequency |
 | T3..T0 | in | CMOS | tail code above the fixed 12 units |
 | VTUNE | in | 0 to VDD | varactor control; 0 V is the low-capacitance end |
-| IREF | in | 50 uA | reference current |
-| VB | in | about 1.03 V at 27 C, -0.9 mV/K | bias of the pair's bases |
+| IREF | in | 50 uA, constant | reference current, sunk into the DAC's reference at 0.55 to 0.86 V |
+| VB | in | about 1.09 V at 27 C, -0.87 mV/K | bias of the pair's bases |
 | VTGT | in | VDD + 0.25 V | replica target |
 | CLK | in | CMOS, 1 GHz | comparator strobe |
 | CMP | out | CMOS | 1 when the tank amplitude is at or above target |
@@ -108,19 +112,33 @@ on 2026-12-20 took 24 minutes on 8 cores.
 
 ### Calibration
 
-`kokum_cal` works on CLK's falling edges. A search starts on `start`, on a band change while enabled,
-or on an enable whose band has no valid stored code. The first trial code (0111) is applied with EN
-and is judged three cycles later; each later trial is applied on a falling edge, strobed by the
-comparator 1.5 cycles later and sampled on the falling edge after that, so a routed logic delay of up
-to half a cycle still leaves a settled strobe. The search keeps the smallest code that reads 1, then
-confirms that code (1) and the one below it (0), stores the code with its band and a valid flag, and
-raises `done`. A search ends with `short` when code 15 still reads 0, and with `over` when code 0
-already reads 1. An enable on a band with a valid code applies the stored code at once. Reset clears
-the flag, and a band change while disabled only clears it. A search takes 13 cycles, 13 ns at 1 GHz.
+`kokum_cal` works on CLK's falling edges, except for one flop that captures CMP on the rising edge.
+A search starts on `start`, on a band change while enabled, or on an enable whose band has no valid
+stored code. The routed logic is held to 1.0 ns from CLK's falling edge to its outputs, and every
+transistor run delays the outputs by that budget. A code therefore lands 1.0 ns after the edge that
+issued it, the next strobe judges it 0.5 ns later, and the comparator's latch holds that decision
+until the rising edge after it, where it is captured with about 0.6 ns of setup. A trial takes three
+cycles. The first trial code (0111) is applied with EN and is judged on the strobe 3.5 ns after EN
+reaches the pins, once the tank and the detector have settled from start-up. The search keeps the
+smallest code that reads 1, then confirms that code (1) and the one below it (0), stores the code
+with its band and a valid flag, and raises `done`. A search ends with `short` when code 15 still reads
+0, and with `over` when code 0 already reads 1. An enable on a band with a valid code applies the
+stored code at once. Reset clears the flag, and a band change while disabled only clears it. A search
+takes 21 cycles, 21 ns at 1 GHz.
 
 ### Simulation notes
 
 The transient benches set the VBIC epitaxial charge `qco` of every npn13G2 to zero with `altermod`,
-because ngspice 45 mishandles that charge in a saturated device; the kit's value is 1e-18 C and no DC
-or AC figure moves. The bank's Q and capacitance are judged by `.ac` with the kit's model unchanged.
-See the design notes for the evidence.
+because ngspice 45 mishandles that charge in a saturated device. The kit's value is 1e-18 C, and no
+DC or AC figure moves. The lists of `altermod` lines, saved nodes and collector-emitter stress
+measures are generated at build time from the simulated netlist by `benches/npn_list.tcl`, and each
+transient run checks the npn13G2 devices of its own netlist against its `qco` lines afterwards and
+fails on a difference. The bank's Q and capacitance are judged by `.ac` with the kit's model
+unchanged. See the design notes for the evidence.
+
+The core is drawn (`layout/kokum_core.tcl`), clean in the kit's DRC deck and matched in LVS, and
+`signoff/kokum_core.toml` judges it with its extraction. The oscillator benches in `signoff/kokum.toml`
+simulate the schematic core carrying the drawn wiring as the kit's `cparasitic` loads, read from the
+extraction (`spice/kokum_core_loads.sed`), because a transient of the extracted core runs many times
+longer than one run is allowed. Every bench places the drawn wiring inductance (10.4 pH, written by the
+layout script into `build/layout/kokum_wiring.sp`) between the coil and the core.
