@@ -1,6 +1,7 @@
 KOKUM buf_drive: LO buffer driven through the tank's impedance into the LO load
 .include $ROOT/benches/kokum_iref.sp
 .include $ROOT/spice/lo_load.sp
+.include $ROOT/build/cells/kokum_dac.spice
 .csparam vhalf={vdd/2}
 
 * supply, reference and enable
