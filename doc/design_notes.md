@@ -279,15 +279,18 @@ current, and VB follows with a time constant near 20 ns, so E at a strobe sits a
 its settled level. The DAC's output current moves about 0.1%/mV with E near 0.2 V, so at 85 C, where
 VB moved 11 mV after EN at slow, every strobe reads 0.6 to 1.5% high. With the VB source made stiff in
 a trial run, the floor at slow, 85 C fell to about 0.3%. A flatter DAC at 0.15 to 0.25 V on E, or a
-stiffer VB source, removes it. It stays on the open list.
+stiffer VB source, removes it. With the strobe 0.5 ns after a code lands (the logic's 1.0 ns budget),
+the worst error is 1.08% at tt, -20 C and 1.70% at tt, 85 C, and 2.5 to 4.7% at the crossings. It
+stays on the open list.
 
 ## Comparator decides on its own mismatch
 
-With mismatch drawn (`det_mm`, seeds 1 and 2 at tt, slow and fast), the comparator read 0 at every
-strobe even with VREP 0.5 V below VDET. Its latch is live from CLK's rising edge, before the input
-stage has lifted D1 or D2, so the latch resolves on the mismatch of its own devices (OA fell to
-0.79 V while D1 and D2 were still at VSS). No VTGT shift within 64 mV flips the decision, so
-`det_mm` stops and records neither figure. The StrongARM under design replaces this comparator.
+With mismatch drawn (`det_mm`, seeds 1 and 2 at tt, slow and fast), the double-tail comparator read 0
+at every strobe even with VREP 0.5 V below VDET. Its latch is live from CLK's rising edge, before the
+input stage has lifted D1 or D2, so the latch resolved on the mismatch of its own devices (OA fell to
+0.79 V while D1 and D2 were still at VSS). The StrongARM replaced it, and `det_mm` now completes every
+sample. A decision that is still between the rails a cycle after its strobe sits on the trip point, and
+`det_mm` takes it as such.
 
 ## Output current against E
 
