@@ -109,12 +109,22 @@ test-own: all
 	tclsh tests/npn/run.tcl
 
 # Sign off every configuration, then list what is still open
+# Run the configurations side by side, since each is bound by its longest runs
 signoff-run: all layout
+	@mkdir -p build/logs
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config (log in build/logs/$$name.log)"; \
+	  { signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
+	done; wait
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  cat build/logs/$$name.log; \
+	  test "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; exit $$status
 
 test: test-own signoff-run
 	@echo "== open items (signoff/pending)"
