@@ -87,6 +87,18 @@ proc resistor {cell name x y width} {
 }
 
 # SSAP bank unit
+# Chain one side's bias resistor rows, the outer row to VDD and VSS
+proc bias_chain {inner side} {
+    set near [expr {-$side * ($inner - 0.13)}]
+    set far [expr {-$side * ($inner - 0.13 - 10.56)}]
+    rect m1 [expr {$near - 0.13}] -1.17 [expr {$near + 0.13}] 0.14
+    rect m1 [expr {$far - 0.13}] -0.32 [expr {$far + 0.13}] 0.99
+    rect m1 [expr {$near - 0.13}] 0.53 [expr {$near + 0.13}] 1.84
+    rect m1 [expr {$far - 0.13}] 1.38 [expr {$far + 0.13}] 2.69
+    via [expr {$far - 0.2}] 2.3 [expr {$far + 0.2}] 3.45 1 4
+    via [expr {$far - 0.2}] -1.14 [expr {$far + 0.2}] -0.74 1 2
+}
+
 proc draw_ssap {} {
     global unit
     load kokum_ssap
@@ -184,14 +196,7 @@ proc draw_ssap {} {
 
     # Chain the bias resistors, outer row 1 to VDD and VSS
     foreach side {-1 1} {
-        set near [expr {-$side * ($inner - 0.13)}]
-        set far [expr {-$side * ($inner - 0.13 - 10.56)}]
-        rect m1 [expr {$near - 0.13}] -1.17 [expr {$near + 0.13}] 0.14
-        rect m1 [expr {$far - 0.13}] -0.32 [expr {$far + 0.13}] 0.99
-        rect m1 [expr {$near - 0.13}] 0.53 [expr {$near + 0.13}] 1.84
-        rect m1 [expr {$far - 0.13}] 1.38 [expr {$far + 0.13}] 2.69
-        via [expr {$far - 0.2}] 2.3 [expr {$far + 0.2}] 3.45 1 4
-        via [expr {$far - 0.2}] -1.14 [expr {$far + 0.2}] -0.74 1 2
+        bias_chain $inner $side
     }
     rect m4 -25.55 3.15 25.55 3.45
     rect m2 -26.15 -1.19 -25.05 -0.69
@@ -549,14 +554,7 @@ proc draw_var {} {
             set left [expr {$side < 0 ? $inner - 0.41 - $long : -$inner + 0.41}]
             resistor ssap_rbias rr$side$row $left [lindex $rows $row] 0.5
         }
-        set near [expr {-$side * ($inner - 0.13)}]
-        set far [expr {-$side * ($inner - 0.13 - 10.56)}]
-        rect m1 [expr {$near - 0.13}] -1.17 [expr {$near + 0.13}] 0.14
-        rect m1 [expr {$far - 0.13}] -0.32 [expr {$far + 0.13}] 0.99
-        rect m1 [expr {$near - 0.13}] 0.53 [expr {$near + 0.13}] 1.84
-        rect m1 [expr {$far - 0.13}] 1.38 [expr {$far + 0.13}] 2.69
-        via [expr {$far - 0.2}] 2.3 [expr {$far + 0.2}] 3.45 1 4
-        via [expr {$far - 0.2}] -1.14 [expr {$far + 0.2}] -0.74 1 2
+        bias_chain $inner $side
 
         # Last row to the plate
         set x [expr {$side * 14.72}]

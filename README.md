@@ -33,31 +33,40 @@ buffers the tank into a mixer's LO port. The supply is 1.2 V +-5% from -20 to 85
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Band code 0, VTUNE 0 V, tail code 0, GHz (-20 / 85 C) | 69.08 / 68.23 | 65.73 / 64.74 | 72.80 / 72.06 | at least 63.0 | tune_hi |
-| Band code 31, VTUNE at VDD, tail code 15, GHz (-20 / 85 C) | 53.20 / 53.00 | 50.90 / 50.39 | 55.40 / 55.51 | at most 58.0 | tune_lo |
-| Tank amplitude error after calibration, 60 GHz band, % | 9.2 | 8.5 | 6.8 (`over`) | at most 25 | osc |
-| Frequency at the calibrated code, band 15, VTUNE VDD/2, GHz | 60.01 | 57.39 | 62.99 | | osc |
-| Calibrated tail code | 3 | 7 | 0 (`over`) | | osc |
-| Supply power at the calibrated code, mW | 16.35 | 13.84 | 20.09 | at most 30 (tt) | osc |
-| Comparator decision at the calibrated code / the code below | 1 / 0 | 1 / 0 | 1 / none | 1 / 0 | osc |
-| Start-up on the stored code, band code 0 / 31, ns | 0.74 / 1.00 | 0.78 / 1.11 | 0.61 / 0.88 | at most 3.0 (slow) | cal_hi / cal_lo |
-| Largest npn13G2 collector-emitter voltage, band code 0 / 31, V | 1.26 / 1.29 | 1.17 / 1.13 | 1.41 / 1.28 | at most 1.5 (fast) | cal_hi / cal_lo |
-| LO swing into the LO load, band code 0 / 31, mV | 616 / 717 | 527 / 523 | 714 / 699 | at least 300 | cal_hi / cal_lo |
-| Amplitude error after calibration, band code 0 / 31, % | 17.0 (`over`) / 7.5 | 8.8 / 21.3 | 48.5 (`over`) / 2.9 | | cal_hi / cal_lo |
-| SSAP unit, on / off capacitance per side, fF | 8.26 / 4.08 | 9.01 / 4.46 | 7.49 / 3.71 | | ssap_q |
-| SSAP unit, on-state Q at 60 GHz / ratio to an NMOS unit | 16.3 / 1.23 | 12.1 / 1.06 | 23.0 / 1.66 | ratio at least 1.2 (stretch) | ssap_q |
-| Phase noise at 1 MHz from the 60 GHz band, Leeson estimate, dBc/Hz | -92.0 | -92.7 | -91.2 | at most -88 (stretch) | pn |
+| Band code 0, VTUNE 0 V, tail code 0, GHz (-20 / 85 C) | 68.22 / 67.72 | 64.96 / 64.39 | 71.91 / 71.47 | at least 63.0 | tune_hi |
+| Band code 31, VTUNE at VDD, tail code 15, GHz (-20 / 85 C) | 57.30 / 56.98 | 54.66 / 54.24 | **60.25 / 60.00** | at most 58.0 | tune_lo |
+| Tank amplitude error after calibration, 60 GHz band, % | 2.5 | 3.4 | 6.6 | at most 25 | osc |
+| Calibrated tail code, 60 GHz band | 7 | 14 | 3 | | osc |
+| Supply power at the calibrated code, mW | 23.18 | 18.49 | 29.41 | at most 30 (tt) | osc |
+| Comparator decision at the calibrated code / the code below | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | osc |
+| Start-up on the stored code, band code 0 / 31, ns | 1.06 / 1.00 | 1.31 / 1.96 | 0.84 / 0.94 | at most 3.0 (slow) | cal_hi / cal_lo |
+| Largest npn13G2 collector-emitter voltage, band code 0 / 31, V | 1.14 / 1.17 | 1.03 / 1.03 | 1.29 / 1.25 | at most 1.5 (fast) | cal_hi / cal_lo |
+| LO swing into the LO load, band code 0 / 31, mV | 455 / 521 | 390 / 388 | 517 / 550 | at least 300 | cal_hi / cal_lo |
+| Amplitude error after calibration, band code 0 / 31, % | 0.6 / 6.8 | 2.3 / 24.7 (`short`) | 15.9 (`over`) / 3.6 | at most 25 | cal_hi / cal_lo |
+| Tail current error at a strobe, worst, % (-20 / 85 C) | 0.83 / 1.61 | **5.42 / 3.38** | **4.38 / 4.95** | at most 1 | dac_settle |
+| Comparator decision time at 5 mV, ps | 236 | 361 | 193 | at most 400 | cmp_alt |
 | Comparator errors on alternating +5 and -5 mV, of 10 | 0 | 0 | 0 | 0 | cmp_alt |
-| Tail current at a strobe against its settled value, worst, % (-20 / 85 C) | 0.60 / 1.23 | 1.26 / 2.38 | 0.35 / 0.73 | at most 1 | dac_settle |
+| Comparator offset, mean - 3 sigma / mean + 3 sigma, 10 samples, mV | -8.4 / **11.8** | -7.7 / **10.4** | **-10.2 / 14.1** | within 10 | cmp_mm |
+| Detector minus replica, mean - 3 sigma / mean + 3 sigma, 10 samples, mV | **-19.8 / 16.9** | **-23.9** / **11.1** | **-15.7 / 23.3** | within 10 | det_mm |
+| Detector and comparator trip point, mean - 3 sigma / mean + 3 sigma, mV | **-26.0 / 28.0** | **-20.9 / 29.5** | **-31.8 / 25.4** | within 15 | det_mm |
+| Least bank step between adjacent codes over 10 samples, fF | 3.27 | 3.58 | 2.95 | at least 0 | bank_mm |
+| SSAP unit, on-state Q ratio to an NMOS unit | 1.23 | 1.06 | 1.66 | at least 1.2 (stretch) | ssap_q |
+| Phase noise at 1 MHz from the 60 GHz band, Leeson estimate, dBc/Hz | -93.1 | -93.9 | -92.3 | at most -88 (stretch) | pn |
+| Least small-signal overlap of adjacent codes, extraction, MHz | CORE_TT | CORE_SLOW | CORE_FAST | at least 150 | core_ac |
 
-Every figure comes from the schematic, since no layout is drawn yet. Each is from one run of
-`signoff sim signoff/kokum.toml BENCH --corner CORNER` on 2026-12-20, and the clean-clone run of
-`.ci/run` on the same day (`signoff run`, SIGNOFF OPEN, 13 of 25 rows met) gave the same figures for
-every row it judges. The oscillator benches' frequencies read about 0.4% low because of the
-integration step (see [the design notes](doc/design_notes.md)). At slow, band code 31 calibrated to
-a code whose confirmation read 0 (21% low), and at fast the 60 GHz band and band code 0 need less
-than the DAC's least current. Both are open, with every row not met and every part not built, in
-`signoff/pending`.
+Bold figures miss their limit and stand on the open list. The core's row `core_ac` simulates its
+extraction. Every other figure comes from the schematic core carrying the drawn wiring's loads, the
+drawn wiring inductance and the schematic detector, comparator and buffer, because a transient of the
+extracted core runs far longer than one run is allowed (see Simulation notes). Each figure is from the
+clean-clone run of `.ci/run` on 2026-12-21 (`signoff run`, SIGNOFF OPEN for the IP and SIGNOFF CORE_VERDICT
+for the core). The calibrating runs' 1 ps step reads their frequencies about 1.3% low, and the tuning
+benches' 0.75 ps step reads about 0.8% low (see [the design notes](doc/design_notes.md)). The drawn
+core is 359 by 304 um (109,360 um2), clean in DRC and matched in LVS.
+
+The tuning range misses 58 GHz at band code 31 at fast, because the drawn wiring's fixed capacitance
+narrows the bank's span (design notes, "Wiring of the drawn tank"). The DAC settles to within 1% only
+at tt, and the detector's follower mismatch takes the detector and comparator past their 15 mV budget.
+These, with every part not built yet, are listed in `signoff/pending`.
 
 ## Getting started
 
