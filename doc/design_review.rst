@@ -164,7 +164,8 @@ on 2026-12-21.
      - The bottom overlap is about half the plan's figure.
      - moderate
      - The varactor's swing grew to about 9 fF a side (5.2/0.5 um PMOS on 63 fF MIMs).
-     - ``core_ac`` on the extraction in the core's configuration (schematic: 585 MHz or more at 27 C).
+     - ``core_ac`` on the extraction in the core's configuration: 566, 475 and 645 MHz at tt, slow and
+       fast.
    * - R18
      - Extracted wiring stays at its typical value at the cap corners.
      - moderate

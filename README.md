@@ -52,13 +52,13 @@ buffers the tank into a mixer's LO port. The supply is 1.2 V +-5% from -20 to 85
 | Least bank step between adjacent codes over 10 samples, fF | 3.27 | 3.58 | 2.95 | at least 0 | bank_mm |
 | SSAP unit, on-state Q ratio to an NMOS unit | 1.23 | 1.06 | 1.66 | at least 1.2 (stretch) | ssap_q |
 | Phase noise at 1 MHz from the 60 GHz band, Leeson estimate, dBc/Hz | -93.1 | -93.9 | -92.3 | at most -88 (stretch) | pn |
-| Least small-signal overlap of adjacent codes, extraction, MHz | CORE_TT | CORE_SLOW | CORE_FAST | at least 150 | core_ac |
+| Least small-signal overlap of adjacent codes, extraction, MHz | 566 | 475 | 645 | at least 150 | core_ac |
 
 Bold figures miss their limit and stand on the open list. The core's row `core_ac` simulates its
 extraction. Every other figure comes from the schematic core carrying the drawn wiring's loads, the
 drawn wiring inductance and the schematic detector, comparator and buffer, because a transient of the
 extracted core runs far longer than one run is allowed (see Simulation notes). Each figure is from the
-clean-clone run of `.ci/run` on 2026-12-21 (`signoff run`, SIGNOFF OPEN for the IP and SIGNOFF CORE_VERDICT
+clean-clone run of `.ci/run` on 2026-12-21 (`signoff run`, SIGNOFF OPEN for the IP and SIGNOFF PASS
 for the core). The calibrating runs' 1 ps step reads their frequencies about 1.3% low, and the tuning
 benches' 0.75 ps step reads about 0.8% low (see [the design notes](doc/design_notes.md)). The drawn
 core is 359 by 304 um (109,360 um2), clean in DRC and matched in LVS.
@@ -86,8 +86,8 @@ To run the tests, as CI does (`.ci/run` calls this after installing its packages
 
 `make test` runs the calibration logic's testbench in Icarus, the tests of the Leeson estimate and of
 the npn13G2 lister, then `signoff run` on each configuration in `signoff/`, and prints
-`signoff/pending`. `make crossings` and `make amp-map` run the longer sweeps outside CI. The clean-clone run
-on 2026-12-20 took 24 minutes on 8 cores.
+`signoff/pending`. `make crossings` and `make amp-map` run the longer sweeps outside CI. The clean-clone
+run on 2026-12-21 took 36 minutes on 8 cores and 251 CPU minutes.
 
 ## Design
 

@@ -318,13 +318,16 @@ to 0.9 mA, and VB rose by 60 mV (270 mV of rppd in the generator), which holds E
 of the range. That gave a spread of 2.6:1.
 
 The drawn wiring then forced the coil down to 26.5 pH (see "Wiring of the drawn tank"). At band code 0,
-fast, -20 C the tank's Rp rose to 275 Ohm and code 0 of the first unit swung 0.80 V, while at band code 31,
-slow, 85 C Rp fell to 105 Ohm and code 15 swung only 0.36 V (`amp_map`, schematic with the drawn loads).
-The needed current then spans about 2.1 to 6.8 mA, 3.2:1, so a constant IREF cannot keep both range ends
-within 20%. The bench IREF now follows a PTAT law (50 uA at 27 C, 42 uA at -20 C, 60 uA at 85 C), as an
-on-chip PTAT reference gives it, and the DAC unit is 208 uA at 27 C. The cold corners, which need the
-least current, get the least, and the hot ones the most, which folds the temperature part of the spread
-into the DAC's 27:12.
+fast, -20 C the tank's Rp rose to 275 Ohm, while at band code 31, slow, 85 C it fell to 105 Ohm and code
+15 swung only 0.34 V (`make amp-map`, schematic with the drawn loads, 2026-12-21). The needed current
+now runs from under 3 mA to about 6.7 mA, about 3:1, and the amplitude map holds the table.
+
+A PTAT law for IREF (50 uA at 27 C, 42 uA at -20 C, 60 uA at 85 C) was tried with a 208 uA unit, to give
+the hot corners more current. It starved band code 31 at slow, -20 C, which calibrated to code 15 with
+`short` and 37.6% low (`cal_lo`, 2026-12-21), because the slow corner needs the most current at both
+temperature ends. IREF stays constant, and the unit is 215 uA: band code 31 at slow, -20 C then ends
+24.7% low at code 15 and band code 0 at fast, 85 C 15.9% high at code 0, both inside the 25% rows, while
+band code 31 at slow, 85 C stays 32% low (open).
 
 ## Wiring of the drawn tank
 
