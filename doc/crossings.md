@@ -38,10 +38,10 @@ The bottom band misses 58 GHz wherever the capacitors and junctions are at their
 at the fast corner of sign-off. It is the drawn tank's span, which the design notes work through under
 "Wiring of the drawn tank", and it stays on the open list as `tune_bottom`.
 
-The DAC's settling error at a strobe grows from 1.1 to 1.7% at the sign-off corners to 2.5 to 4.7% at
-the crossings. Its floor is VB's settling after the pair's base current changes (design notes, "Settling
-floor from VB"), and it is largest where the MOS devices and the npn13G2 devices are at opposite ends.
-It is listed with `dac_settle` on the open list.
+The DAC's settling error at a strobe is 2.5 to 4.7% at the crossings, against 0.8 to 1.6% at tt and
+3.4 to 5.4% at the slow and fast corners of sign-off. Its floor is VB's settling after the pair's base
+current changes (design notes, "Settling floor from VB"). It is listed with `dac_settle` on the open
+list.
 
 The SSAP unit's Q ratio falls under 1.2 where the MOS devices are fast and the npn13G2 devices slow,
 because the NMOS reference unit then has its best Q and the SSAP unit its worst. The row is a stretch

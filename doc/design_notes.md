@@ -280,8 +280,8 @@ its settled level. The DAC's output current moves about 0.1%/mV with E near 0.2 
 VB moved 11 mV after EN at slow, every strobe reads 0.6 to 1.5% high. With the VB source made stiff in
 a trial run, the floor at slow, 85 C fell to about 0.3%. A flatter DAC at 0.15 to 0.25 V on E, or a
 stiffer VB source, removes it. With the strobe 0.5 ns after a code lands (the logic's 1.0 ns budget),
-the worst error is 1.08% at tt, -20 C and 1.70% at tt, 85 C, and 2.5 to 4.7% at the crossings. It
-stays on the open list.
+the worst error is 0.83% at tt, -20 C, 1.61% at tt, 85 C, 3.4 to 5.4% at slow and fast, and 2.5 to
+4.7% at the crossings (clean-clone run and crossings run, 2026-12-21). It stays on the open list.
 
 ## Comparator decides on its own mismatch
 
