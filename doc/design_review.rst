@@ -128,9 +128,9 @@ on 2026-12-21.
      - The tail current was judged before NBIAS settled (24% high 8 ns after EN).
      - serious
      - NBIAS is driven from about 30 Ohm by a gated diode while EN is high, and the bits are steered
-       between E and a dummy node. The error at a strobe fell from 48 to 87% to 0.3 to 2.4%. The rest
-       comes from VB's 1 kOhm, 10 pF source, which settles in about 20 ns after the pair's base current
-       changes (open).
+       between E and a dummy node. The error at a strobe 0.5 ns after its code lands fell from 48 to 87%
+       to 0.8 to 1.6% at tt and 3.4 to 5.4% at slow and fast. The rest comes from VB's 1 kOhm, 10 pF
+       source, which settles in about 20 ns after the pair's base current changes (open).
      - ``dac_settle`` at every corner and both temperature ends; NBIAS printed at every strobe by
        ``osc``, ``cal_hi`` and ``cal_lo``.
    * - R13
