@@ -373,3 +373,14 @@ trial therefore takes three cycles, and a whole search with its two confirmation
 first trial's wait. The calibrating runs grew from 21.3 to 30.7 ns of simulated time, and their step went
 from 0.75 to 1 ps to keep each run near 10 CPU minutes. The calibrating runs' frequencies therefore read
 about 1.3% low, and the tuning benches keep 0.75 ps.
+
+## Detector hold after a step down
+
+With the faster StrongARM, `osc` at tt calibrated the 60 GHz band to tail code 1 instead of 3, and the
+confirmation of code 1 read 0. The search read code 1 at the first strobe after the step down from
+code 3, while the detector's hold was still falling: the larger input followers couple a larger kick
+into VDET at each strobe, the peak detector refills the downward part at once, and only its 100 uA sink
+removes the upward part. The sink is now about 200 uA, so the 0.5 pF hold falls 0.4 V/ns and follows a
+step down within the 0.5 ns before a strobe, and the replica's sink ratio was re-centred to 7.5 for it
+(9.5 and 5.9 read 13 mV off either way, `det_mm` at tt). `decision_at_cal` is met at every corner in the
+clean-clone run of 2026-12-21.
