@@ -9,6 +9,7 @@ LEAVES := kokum_pair kokum_ssap kokum_var kokum_dac kokum_det kokum_cmp kokum_bu
 CORE_PARTS := $(patsubst %,build/cells/%.spice,kokum_pair kokum_ssap kokum_var kokum_dac) spice/kokum_bank.sp spice/kokum_core.sp
 NETLISTS := $(patsubst %,build/netlist/%.spice,kokum_core kokum_core_sim kokum_det kokum_cmp kokum_buf)
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH_NETLISTS := benches/kokum_fixture.sp $(filter-out %/kokum_core.spice,$(NETLISTS))
 NPN_LISTS := $(patsubst %,build/bench/npn_%.sp,setup saves stress) build/bench/dac_settle_npn.sp
 
@@ -48,10 +49,6 @@ build/netlist/kokum_core_sim.spice: build/netlist/kokum_core.spice spice/kokum_c
 build/netlist/%.spice: build/cells/%.spice
 	@mkdir -p $(@D)
 	cp $< $@
-
-# Extract the drawn core as the benches simulate it
-build/extracted/kokum_core.spice: build/gds/kokum_core.gds build/netlist/kokum_core.spice signoff/kokum.toml
-	signoff extract signoff/kokum.toml kokum_core
 
 # List every npn13G2 of the simulated netlist for the transient benches
 npn-lists: $(NPN_LISTS)
@@ -112,14 +109,12 @@ test-own: all
 # Run the configurations side by side, since each is bound by its longest runs
 signoff-run: all layout
 	@mkdir -p build/logs
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config (log in build/logs/$$name.log)"; \
 	  { signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; } & \
 	done; wait
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
+	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
 	  cat build/logs/$$name.log; \
