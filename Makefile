@@ -7,10 +7,11 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set
 
 LEAVES := kokum_pair kokum_ssap kokum_var kokum_dac kokum_det kokum_cmp kokum_buf
 CORE_PARTS := $(patsubst %,build/cells/%.spice,kokum_pair kokum_ssap kokum_var kokum_dac) spice/kokum_bank.sp spice/kokum_core.sp
-NETLISTS := $(patsubst %,build/netlist/%.spice,kokum_core kokum_core_sim kokum_det kokum_cmp kokum_buf)
+NETLISTS := $(patsubst %,build/netlist/%.spice,kokum_core kokum_det kokum_cmp kokum_buf)
+EXTRACTED := build/extracted/kokum_core_merged.spice
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCH_NETLISTS := benches/kokum_fixture.sp $(filter-out %/kokum_core.spice,$(NETLISTS))
+BENCH_NETLISTS := benches/kokum_fixture.sp $(EXTRACTED) $(filter-out %/kokum_core.spice,$(NETLISTS))
 NPN_LISTS := $(patsubst %,build/bench/npn_%.sp,setup saves stress) build/bench/dac_settle_npn.sp
 
 .PHONY: all netlists rtl tools clean npn-lists
@@ -41,10 +42,12 @@ build/netlist/kokum_core.spice: $(CORE_PARTS)
 	@mkdir -p $(@D)
 	cat $^ > $@
 
-# Load the core with its drawn wiring for simulation
-build/netlist/kokum_core_sim.spice: build/netlist/kokum_core.spice spice/kokum_core_loads.sed
-	sed -f spice/kokum_core_loads.sed $< > $@
-	@test $$(grep -c cparasitic $@) -eq 8 || { echo "make: wire loads missing from $@" >&2; rm -f $@; exit 1; }
+# Extract the drawn core and merge its fingers for the transistor benches
+build/extracted/kokum_core.spice: build/gds/kokum_core.gds build/netlist/kokum_core.spice signoff/kokum_core.toml
+	signoff extract signoff/kokum_core.toml kokum_core
+
+$(EXTRACTED): layout/merge_fingers.tcl build/extracted/kokum_core.spice
+	tclsh $^ $@
 
 build/netlist/%.spice: build/cells/%.spice
 	@mkdir -p $(@D)
