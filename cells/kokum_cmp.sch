@@ -71,16 +71,16 @@ C {lab_pin.sym} 820 270 0 1 {name=l37 lab=T}
 C {lab_pin.sym} 780 300 0 0 {name=l38 lab=CLKD}
 C {lab_pin.sym} 820 330 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 820 300 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=MI1 l=0.25u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {8 um2 for offset; a wider pair also decides sooner} 1100 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=MI1 l=0.25u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {small, so the preamplifier settles within the half cycle; its offset is divided by the preamplifier's gain} 1100 350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 270 0 1 {name=l41 lab=XN}
-C {lab_pin.sym} 1080 300 0 0 {name=l42 lab=LP}
+C {lab_pin.sym} 1080 300 0 0 {name=l42 lab=GP}
 C {lab_pin.sym} 1120 330 0 1 {name=l43 lab=T}
 C {lab_pin.sym} 1120 300 0 1 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=MI2 l=0.25u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=MI2 l=0.25u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches MI1} 1400 350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 270 0 1 {name=l45 lab=XP}
-C {lab_pin.sym} 1380 300 0 0 {name=l46 lab=LN}
+C {lab_pin.sym} 1380 300 0 0 {name=l46 lab=GN}
 C {lab_pin.sym} 1420 330 0 1 {name=l47 lab=T}
 C {lab_pin.sym} 1420 300 0 1 {name=l48 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 600 0 0 {name=ML1 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -247,3 +247,46 @@ C {lab_pin.sym} 200 2130 0 0 {name=l160 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 500 2100 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 500 2070 0 0 {name=l161 lab=XP}
 C {lab_pin.sym} 500 2130 0 0 {name=l162 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 2400 0 0 {name=MA1 l=0.5u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {preamplifier pair; 12 um2 for offset, and no larger, as its gate loads the follower} -100 2450 0 0 0.2 0.2 {}
+C {lab_pin.sym} -80 2370 0 1 {name=l163 lab=GN}
+C {lab_pin.sym} -120 2400 0 0 {name=l164 lab=LP}
+C {lab_pin.sym} -80 2430 0 1 {name=l165 lab=S}
+C {lab_pin.sym} -80 2400 0 1 {name=l166 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2400 0 0 {name=MA2 l=0.5u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matches MA1} 200 2450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 2370 0 1 {name=l167 lab=GP}
+C {lab_pin.sym} 180 2400 0 0 {name=l168 lab=LN}
+C {lab_pin.sym} 220 2430 0 1 {name=l169 lab=S}
+C {lab_pin.sym} 220 2400 0 1 {name=l170 lab=VSS}
+C {sg13g2_pr/rppd.sym} 500 2400 0 0 {name=RA1 w=2e-6 l=44e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {about 5.6 kOhm for a gain near 3.6 and a 0.3 V drop; 2 um wide to match} 530 2340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 2370 0 0 {name=l171 lab=VDD}
+C {lab_pin.sym} 500 2430 0 0 {name=l172 lab=GN}
+C {sg13g2_pr/rppd.sym} 800 2400 0 0 {name=RA2 w=2e-6 l=44e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {matches RA1} 830 2340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 2370 0 0 {name=l173 lab=VDD}
+C {lab_pin.sym} 800 2430 0 0 {name=l174 lab=GP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 2400 0 0 {name=MB3 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {copies MB0 into the NMOS reference} 1100 2450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1120 2370 0 1 {name=l175 lab=VDD}
+C {lab_pin.sym} 1080 2400 0 0 {name=l176 lab=PB}
+C {lab_pin.sym} 1120 2430 0 1 {name=l177 lab=NB}
+C {lab_pin.sym} 1120 2400 0 1 {name=l178 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 2400 0 0 {name=MN0 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 2370 0 1 {name=l179 lab=NB}
+C {lab_pin.sym} 1380 2400 0 0 {name=l180 lab=NB}
+C {lab_pin.sym} 1420 2430 0 1 {name=l181 lab=VSS}
+C {lab_pin.sym} 1420 2400 0 1 {name=l182 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 2700 0 0 {name=MN1 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {eight times MN0, about 55 to 120 uA of tail over the corners} -100 2750 0 0 0.2 0.2 {}
+C {lab_pin.sym} -80 2670 0 1 {name=l183 lab=S}
+C {lab_pin.sym} -120 2700 0 0 {name=l184 lab=NB}
+C {lab_pin.sym} -80 2730 0 1 {name=l185 lab=VSS}
+C {lab_pin.sym} -80 2700 0 1 {name=l186 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 200 2700 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 200 2670 0 0 {name=l187 lab=GP}
+C {lab_pin.sym} 200 2730 0 0 {name=l188 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 500 2700 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 500 2670 0 0 {name=l189 lab=GN}
+C {lab_pin.sym} 500 2730 0 0 {name=l190 lab=VSS}
