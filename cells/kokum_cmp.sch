@@ -247,23 +247,23 @@ C {lab_pin.sym} 200 2130 0 0 {name=l160 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 500 2100 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 500 2070 0 0 {name=l161 lab=XP}
 C {lab_pin.sym} 500 2130 0 0 {name=l162 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 2400 0 0 {name=MA1 l=0.5u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {preamplifier pair; 12 um2 for offset, and no larger, as its gate loads the follower} -100 2450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 2400 0 0 {name=MA1 l=0.5u w=28u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {preamplifier pair; 14 um2 for offset, and no larger, as its gate loads the follower} -100 2450 0 0 0.2 0.2 {}
 C {lab_pin.sym} -80 2370 0 1 {name=l163 lab=GN}
 C {lab_pin.sym} -120 2400 0 0 {name=l164 lab=LP}
 C {lab_pin.sym} -80 2430 0 1 {name=l165 lab=S}
 C {lab_pin.sym} -80 2400 0 1 {name=l166 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2400 0 0 {name=MA2 l=0.5u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2400 0 0 {name=MA2 l=0.5u w=28u ng=14 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches MA1} 200 2450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 2370 0 1 {name=l167 lab=GP}
 C {lab_pin.sym} 180 2400 0 0 {name=l168 lab=LN}
 C {lab_pin.sym} 220 2430 0 1 {name=l169 lab=S}
 C {lab_pin.sym} 220 2400 0 1 {name=l170 lab=VSS}
-C {sg13g2_pr/rppd.sym} 500 2400 0 0 {name=RA1 w=2e-6 l=44e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {about 5.6 kOhm for a gain near 3.6 and a 0.3 V drop; 2 um wide to match} 530 2340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 500 2400 0 0 {name=RA1 w=2e-6 l=42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {about 5.4 kOhm, for a gain near 3.6 at a 0.3 V drop; 2 um wide to match} 530 2340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 2370 0 0 {name=l171 lab=VDD}
 C {lab_pin.sym} 500 2430 0 0 {name=l172 lab=GN}
-C {sg13g2_pr/rppd.sym} 800 2400 0 0 {name=RA2 w=2e-6 l=44e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 2400 0 0 {name=RA2 w=2e-6 l=42e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {matches RA1} 830 2340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 2370 0 0 {name=l173 lab=VDD}
 C {lab_pin.sym} 800 2430 0 0 {name=l174 lab=GP}
@@ -279,7 +279,7 @@ C {lab_pin.sym} 1380 2400 0 0 {name=l180 lab=NB}
 C {lab_pin.sym} 1420 2430 0 1 {name=l181 lab=VSS}
 C {lab_pin.sym} 1420 2400 0 1 {name=l182 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -100 2700 0 0 {name=MN1 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {eight times MN0, about 55 to 120 uA of tail over the corners} -100 2750 0 0 0.2 0.2 {}
+T {eight times MN0, 90 to 140 uA of tail over the corners} -100 2750 0 0 0.2 0.2 {}
 C {lab_pin.sym} -80 2670 0 1 {name=l183 lab=S}
 C {lab_pin.sym} -120 2700 0 0 {name=l184 lab=NB}
 C {lab_pin.sym} -80 2730 0 1 {name=l185 lab=VSS}
