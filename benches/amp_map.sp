@@ -34,10 +34,10 @@ set rp = "$&tank_rp_ohm"
 alter itest ac = 0
 
 * tail current and amplitude at each code
-save v(xdut.tp) v(xdut.tn) @q.xdut.xcore.xpair.xq1.qnpn13g2[ie] @q.xdut.xcore.xpair.xq2.qnpn13g2[ie]
+save v(xdut.tp) v(xdut.tn) @q.xdut.xcore.xpair_xq1.qnpn13g2[ie] @q.xdut.xcore.xpair_xq2.qnpn13g2[ie]
 tran 0.75p 5.2n
 let vd = v(xdut.tp) - v(xdut.tn)
-let itail = -(@q.xdut.xcore.xpair.xq1.qnpn13g2[ie] + @q.xdut.xcore.xpair.xq2.qnpn13g2[ie])
+let itail = -(@q.xdut.xcore.xpair_xq1.qnpn13g2[ie] + @q.xdut.xcore.xpair_xq2.qnpn13g2[ie])
 let code = 0
 let need = 0
 let amp_last = 0

@@ -28,8 +28,8 @@ renable enables enable 1k
 .control
 save v(xdut.tp) v(xdut.tn) v(en) v(done) v(over) v(short) v(cmp) v(t3) v(t2) v(t1) v(t0)
 save v(vdd) v(vsup) v(iref) v(vb) v(vbg) v(vtgt) v(vtgts) v(lop) v(lon) v(xdut.nbias)
-save v(xdut.e) v(xdut.xcore.xpair.bp) v(xdut.xcore.xpair.bn) v(xdut.xbuf.e)
-save v(xdut.xcore.xvar.gp) v(xdut.xcore.xvar.gn) v(vtune_pin) v(xdut.vdet) v(xdut.vrep)
+save v(xdut.e) v(xdut.xcore.xpair_bp) v(xdut.xcore.xpair_bn) v(xdut.xbuf.e)
+save v(xdut.xcore.xvar_gp) v(xdut.xcore.xvar_gn) v(vtune_pin) v(xdut.vdet) v(xdut.vrep)
 .include $ROOT/build/bench/npn_saves.sp
 run
 let vd = v(xdut.tp) - v(xdut.tn)
@@ -93,16 +93,16 @@ let tail_code = 8 * (v(t3)[n] gt vhalf) + 4 * (v(t2)[n] gt vhalf) + 2 * (v(t1)[n
 
 * headroom and stress at the calibrated code
 meas tran dac_min_v min v(xdut.e) from=$&t_first to=$&t_last
-let vbc_p_t = v(xdut.xcore.xpair.bp) - v(xdut.tp)
-let vbc_n_t = v(xdut.xcore.xpair.bn) - v(xdut.tn)
+let vbc_p_t = v(xdut.xcore.xpair_bp) - v(xdut.tp)
+let vbc_n_t = v(xdut.xcore.xpair_bn) - v(xdut.tn)
 meas tran vbc_p max vbc_p_t from=$&t_first to=$&t_last
 meas tran vbc_n max vbc_n_t from=$&t_first to=$&t_last
 let vbc_max_v = vbc_p
 if vbc_n gt vbc_p
   let vbc_max_v = vbc_n
 end
-let vox_p = abs(v(xdut.xcore.xvar.gp) - v(vtune_pin))
-let vox_n = abs(v(xdut.xcore.xvar.gn) - v(vtune_pin))
+let vox_p = abs(v(xdut.xcore.xvar_gp) - v(vtune_pin))
+let vox_n = abs(v(xdut.xcore.xvar_gn) - v(vtune_pin))
 meas tran vox_pmax max vox_p from=$&t_first to=$&t_last
 meas tran vox_nmax max vox_n from=$&t_first to=$&t_last
 let vox_max_v = vox_pmax
