@@ -197,127 +197,128 @@ C {lab_pin.sym} 320 980 0 1 {name=l120 lab=VSS}
 C {lab_pin.sym} 280 950 0 0 {name=l121 lab=ENB}
 C {lab_pin.sym} 320 950 0 1 {name=l122 lab=VSS}
 T {Bit gates: GEk = EN and Tk (NAND and inverter), GDk = EN and not Tk (NOR of ENB and Tk)} 0 1080 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1150 0 0 {name=PA3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {Gate drivers scale with their switch: strong pull-ups and weak pull-downs, so the switch that closes leads the one that opens and a mirror drain never falls towards VSS during a code change} 0 1100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1150 0 0 {name=PA3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1180 0 1 {name=l123 lab=N3}
 C {lab_pin.sym} 20 1120 0 1 {name=l124 lab=VDD}
 C {lab_pin.sym} -20 1150 0 0 {name=l125 lab=T3}
 C {lab_pin.sym} 20 1150 0 1 {name=l126 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1250 0 0 {name=PB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1250 0 0 {name=PB3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1280 0 1 {name=l127 lab=N3}
 C {lab_pin.sym} 20 1220 0 1 {name=l128 lab=VDD}
 C {lab_pin.sym} -20 1250 0 0 {name=l129 lab=EN}
 C {lab_pin.sym} 20 1250 0 1 {name=l130 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1350 0 0 {name=NA3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1350 0 0 {name=NA3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1320 0 1 {name=l131 lab=N3}
 C {lab_pin.sym} 20 1380 0 1 {name=l132 lab=A3}
 C {lab_pin.sym} -20 1350 0 0 {name=l133 lab=T3}
 C {lab_pin.sym} 20 1350 0 1 {name=l134 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1450 0 0 {name=NB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1450 0 0 {name=NB3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1420 0 1 {name=l135 lab=A3}
 C {lab_pin.sym} 20 1480 0 1 {name=l136 lab=VSS}
 C {lab_pin.sym} -20 1450 0 0 {name=l137 lab=EN}
 C {lab_pin.sym} 20 1450 0 1 {name=l138 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1150 0 0 {name=PD3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1150 0 0 {name=PD3 l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 1180 0 1 {name=l139 lab=GE3}
 C {lab_pin.sym} 220 1120 0 1 {name=l140 lab=VDD}
 C {lab_pin.sym} 180 1150 0 0 {name=l141 lab=N3}
 C {lab_pin.sym} 220 1150 0 1 {name=l142 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1250 0 0 {name=ND3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1250 0 0 {name=ND3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1220 0 1 {name=l143 lab=GE3}
 C {lab_pin.sym} 220 1280 0 1 {name=l144 lab=VSS}
 C {lab_pin.sym} 180 1250 0 0 {name=l145 lab=N3}
 C {lab_pin.sym} 220 1250 0 1 {name=l146 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1150 0 0 {name=PC3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1150 0 0 {name=PC3 l=0.13u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1180 0 1 {name=l147 lab=C3}
 C {lab_pin.sym} 420 1120 0 1 {name=l148 lab=VDD}
 C {lab_pin.sym} 380 1150 0 0 {name=l149 lab=T3}
 C {lab_pin.sym} 420 1150 0 1 {name=l150 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1250 0 0 {name=PF3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1250 0 0 {name=PF3 l=0.13u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1280 0 1 {name=l151 lab=GD3}
 C {lab_pin.sym} 420 1220 0 1 {name=l152 lab=C3}
 C {lab_pin.sym} 380 1250 0 0 {name=l153 lab=ENB}
 C {lab_pin.sym} 420 1250 0 1 {name=l154 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1350 0 0 {name=NC3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1350 0 0 {name=NC3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1320 0 1 {name=l155 lab=GD3}
 C {lab_pin.sym} 420 1380 0 1 {name=l156 lab=VSS}
 C {lab_pin.sym} 380 1350 0 0 {name=l157 lab=T3}
 C {lab_pin.sym} 420 1350 0 1 {name=l158 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1450 0 0 {name=NF3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1450 0 0 {name=NF3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1420 0 1 {name=l159 lab=GD3}
 C {lab_pin.sym} 420 1480 0 1 {name=l160 lab=VSS}
 C {lab_pin.sym} 380 1450 0 0 {name=l161 lab=ENB}
 C {lab_pin.sym} 420 1450 0 1 {name=l162 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1150 0 0 {name=PA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1150 0 0 {name=PA2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1180 0 1 {name=l163 lab=N2}
 C {lab_pin.sym} 620 1120 0 1 {name=l164 lab=VDD}
 C {lab_pin.sym} 580 1150 0 0 {name=l165 lab=T2}
 C {lab_pin.sym} 620 1150 0 1 {name=l166 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 1250 0 0 {name=PB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 1250 0 0 {name=PB2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1280 0 1 {name=l167 lab=N2}
 C {lab_pin.sym} 620 1220 0 1 {name=l168 lab=VDD}
 C {lab_pin.sym} 580 1250 0 0 {name=l169 lab=EN}
 C {lab_pin.sym} 620 1250 0 1 {name=l170 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1350 0 0 {name=NA2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1350 0 0 {name=NA2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1320 0 1 {name=l171 lab=N2}
 C {lab_pin.sym} 620 1380 0 1 {name=l172 lab=A2}
 C {lab_pin.sym} 580 1350 0 0 {name=l173 lab=T2}
 C {lab_pin.sym} 620 1350 0 1 {name=l174 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1450 0 0 {name=NB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1450 0 0 {name=NB2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1420 0 1 {name=l175 lab=A2}
 C {lab_pin.sym} 620 1480 0 1 {name=l176 lab=VSS}
 C {lab_pin.sym} 580 1450 0 0 {name=l177 lab=EN}
 C {lab_pin.sym} 620 1450 0 1 {name=l178 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1150 0 0 {name=PD2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1150 0 0 {name=PD2 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1180 0 1 {name=l179 lab=GE2}
 C {lab_pin.sym} 820 1120 0 1 {name=l180 lab=VDD}
 C {lab_pin.sym} 780 1150 0 0 {name=l181 lab=N2}
 C {lab_pin.sym} 820 1150 0 1 {name=l182 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1250 0 0 {name=ND2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1250 0 0 {name=ND2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1220 0 1 {name=l183 lab=GE2}
 C {lab_pin.sym} 820 1280 0 1 {name=l184 lab=VSS}
 C {lab_pin.sym} 780 1250 0 0 {name=l185 lab=N2}
 C {lab_pin.sym} 820 1250 0 1 {name=l186 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1150 0 0 {name=PC2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1150 0 0 {name=PC2 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1180 0 1 {name=l187 lab=C2}
 C {lab_pin.sym} 1020 1120 0 1 {name=l188 lab=VDD}
 C {lab_pin.sym} 980 1150 0 0 {name=l189 lab=T2}
 C {lab_pin.sym} 1020 1150 0 1 {name=l190 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1250 0 0 {name=PF2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1250 0 0 {name=PF2 l=0.13u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 1280 0 1 {name=l191 lab=GD2}
 C {lab_pin.sym} 1020 1220 0 1 {name=l192 lab=C2}
 C {lab_pin.sym} 980 1250 0 0 {name=l193 lab=ENB}
 C {lab_pin.sym} 1020 1250 0 1 {name=l194 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1350 0 0 {name=NC2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1350 0 0 {name=NC2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1320 0 1 {name=l195 lab=GD2}
 C {lab_pin.sym} 1020 1380 0 1 {name=l196 lab=VSS}
 C {lab_pin.sym} 980 1350 0 0 {name=l197 lab=T2}
 C {lab_pin.sym} 1020 1350 0 1 {name=l198 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1450 0 0 {name=NF2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1450 0 0 {name=NF2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1420 0 1 {name=l199 lab=GD2}
 C {lab_pin.sym} 1020 1480 0 1 {name=l200 lab=VSS}
 C {lab_pin.sym} 980 1450 0 0 {name=l201 lab=ENB}
 C {lab_pin.sym} 1020 1450 0 1 {name=l202 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1150 0 0 {name=PA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1150 0 0 {name=PA1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1180 0 1 {name=l203 lab=N1}
 C {lab_pin.sym} 1220 1120 0 1 {name=l204 lab=VDD}
 C {lab_pin.sym} 1180 1150 0 0 {name=l205 lab=T1}
 C {lab_pin.sym} 1220 1150 0 1 {name=l206 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1250 0 0 {name=PB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1250 0 0 {name=PB1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1280 0 1 {name=l207 lab=N1}
 C {lab_pin.sym} 1220 1220 0 1 {name=l208 lab=VDD}
 C {lab_pin.sym} 1180 1250 0 0 {name=l209 lab=EN}
 C {lab_pin.sym} 1220 1250 0 1 {name=l210 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1350 0 0 {name=NA1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1350 0 0 {name=NA1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1320 0 1 {name=l211 lab=N1}
 C {lab_pin.sym} 1220 1380 0 1 {name=l212 lab=A1}
 C {lab_pin.sym} 1180 1350 0 0 {name=l213 lab=T1}
 C {lab_pin.sym} 1220 1350 0 1 {name=l214 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1450 0 0 {name=NB1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1450 0 0 {name=NB1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1420 0 1 {name=l215 lab=A1}
 C {lab_pin.sym} 1220 1480 0 1 {name=l216 lab=VSS}
 C {lab_pin.sym} 1180 1450 0 0 {name=l217 lab=EN}
 C {lab_pin.sym} 1220 1450 0 1 {name=l218 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1150 0 0 {name=PD1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1150 0 0 {name=PD1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1180 0 1 {name=l219 lab=GE1}
 C {lab_pin.sym} 1420 1120 0 1 {name=l220 lab=VDD}
 C {lab_pin.sym} 1380 1150 0 0 {name=l221 lab=N1}
@@ -327,12 +328,12 @@ C {lab_pin.sym} 1420 1220 0 1 {name=l223 lab=GE1}
 C {lab_pin.sym} 1420 1280 0 1 {name=l224 lab=VSS}
 C {lab_pin.sym} 1380 1250 0 0 {name=l225 lab=N1}
 C {lab_pin.sym} 1420 1250 0 1 {name=l226 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1150 0 0 {name=PC1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1150 0 0 {name=PC1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1180 0 1 {name=l227 lab=C1}
 C {lab_pin.sym} 1620 1120 0 1 {name=l228 lab=VDD}
 C {lab_pin.sym} 1580 1150 0 0 {name=l229 lab=T1}
 C {lab_pin.sym} 1620 1150 0 1 {name=l230 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1250 0 0 {name=PF1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1250 0 0 {name=PF1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1280 0 1 {name=l231 lab=GD1}
 C {lab_pin.sym} 1620 1220 0 1 {name=l232 lab=C1}
 C {lab_pin.sym} 1580 1250 0 0 {name=l233 lab=ENB}
@@ -367,32 +368,32 @@ C {lab_pin.sym} 1820 1420 0 1 {name=l255 lab=A0}
 C {lab_pin.sym} 1820 1480 0 1 {name=l256 lab=VSS}
 C {lab_pin.sym} 1780 1450 0 0 {name=l257 lab=EN}
 C {lab_pin.sym} 1820 1450 0 1 {name=l258 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1150 0 0 {name=PD0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1150 0 0 {name=PD0 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1180 0 1 {name=l259 lab=GE0}
 C {lab_pin.sym} 2020 1120 0 1 {name=l260 lab=VDD}
 C {lab_pin.sym} 1980 1150 0 0 {name=l261 lab=N0}
 C {lab_pin.sym} 2020 1150 0 1 {name=l262 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1250 0 0 {name=ND0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1250 0 0 {name=ND0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1220 0 1 {name=l263 lab=GE0}
 C {lab_pin.sym} 2020 1280 0 1 {name=l264 lab=VSS}
 C {lab_pin.sym} 1980 1250 0 0 {name=l265 lab=N0}
 C {lab_pin.sym} 2020 1250 0 1 {name=l266 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1150 0 0 {name=PC0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1150 0 0 {name=PC0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 1180 0 1 {name=l267 lab=C0}
 C {lab_pin.sym} 2220 1120 0 1 {name=l268 lab=VDD}
 C {lab_pin.sym} 2180 1150 0 0 {name=l269 lab=T0}
 C {lab_pin.sym} 2220 1150 0 1 {name=l270 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1250 0 0 {name=PF0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1250 0 0 {name=PF0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2220 1280 0 1 {name=l271 lab=GD0}
 C {lab_pin.sym} 2220 1220 0 1 {name=l272 lab=C0}
 C {lab_pin.sym} 2180 1250 0 0 {name=l273 lab=ENB}
 C {lab_pin.sym} 2220 1250 0 1 {name=l274 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1350 0 0 {name=NC0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1350 0 0 {name=NC0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 1320 0 1 {name=l275 lab=GD0}
 C {lab_pin.sym} 2220 1380 0 1 {name=l276 lab=VSS}
 C {lab_pin.sym} 2180 1350 0 0 {name=l277 lab=T0}
 C {lab_pin.sym} 2220 1350 0 1 {name=l278 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1450 0 0 {name=NF0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1450 0 0 {name=NF0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 1420 0 1 {name=l279 lab=GD0}
 C {lab_pin.sym} 2220 1480 0 1 {name=l280 lab=VSS}
 C {lab_pin.sym} 2180 1450 0 0 {name=l281 lab=ENB}

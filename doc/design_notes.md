@@ -276,12 +276,67 @@ corner and moves no current by more than a few pA.
 The pair's base current flows from the VB pin through 1 kOhm and the bench generator's own output
 resistance of about 1 kOhm, with 10 pF on the pin. Each change of the tail code changes the base
 current, and VB follows with a time constant near 20 ns, so E at a strobe sits a few millivolts off
-its settled level. The DAC's output current moves about 0.1%/mV with E near 0.2 V, so at 85 C, where
-VB moved 11 mV after EN at slow, every strobe reads 0.6 to 1.5% high. With the VB source made stiff in
-a trial run, the floor at slow, 85 C fell to about 0.3%. A flatter DAC at 0.15 to 0.25 V on E, or a
-stiffer VB source, removes it. With the strobe 0.5 ns after a code lands (the logic's 1.0 ns budget),
-the worst error is 0.83% at tt, -20 C, 1.61% at tt, 85 C, 3.4 to 5.4% at slow and fast, and 2.5 to
-4.7% at the crossings (clean-clone run and crossings run, 2026-12-21). It stays on the open list.
+its settled level. The base resistors (R1 and R2, about 5.9 kOhm) add a faster part of about 1 ns.
+The DAC's output current moves about 0.1%/mV with E near 0.2 V, so every strobe reads high while VB
+recovers from EN and from each step up. At slow, 85 C E sits 21 mV above its operating point at the
+first strobe and 33 mV above it at the strobe of code 1111, which read 2.3% and 2.5% high. With the
+VB source made stiff in a trial run, the floor at slow, 85 C fell to about 0.3%. It stays on the open
+list with the figures of "Bit switches at a code change".
+
+## Bit switches at a code change
+
+The first `dac_settle` with the strobe 0.5 ns after a code lands read 5.42% low at slow, -20 C, on
+the step from code 1111 to 0000. At that strobe E was only 4.4 mV below its operating point, but
+NBIAS was 2.4 mV low, and each millivolt on NBIAS moves the mirror current by about 2%. Bit 3's
+mirror drain had fallen to 9 mV, because its E switch opened about 0.4 ns before its DUM switch
+closed. GD3 was pulled up through two 2 um PMOS devices in series against the 80 um switch gate,
+while GE3's inverter pulled down quickly. The falling drain drew charge from NBIAS through the
+mirror's gate-drain capacitance, and NBIAS (about 30 pF on the 4 mA diode) had not recovered by the
+strobe. At fast the same step lifted NBIAS by 2.2 to 3.5 mV and read 4.4 to 5.0% high.
+
+The gate drivers now scale with their switch, with strong pull-ups and weak pull-downs, so the
+switch that closes leads the one that opens and a mirror drain stays near E or DUM. The widths are
+given as shares of the bit's switch width (80 um for bit 3).
+
+| Devices | Role | Share of the switch width |
+|---|---|---|
+| PD, ND | GE inverter, pull-up and pull-down | 1/4, 1/10 |
+| PC, PF | GD pull-up, in series | 0.3 |
+| NC, NF | GD pull-down | 1/20 |
+| PA, PB, NA, NB | NAND | 1/10 |
+
+| Worst strobe error, % (-20 / 85 C) | tt | slow | fast |
+|---|---|---|---|
+| Drivers of 1 to 4 um | 0.83 / 1.61 | 5.42 / 3.38 | 4.38 / 4.95 |
+| Scaled drivers | 0.84 / 1.63 | 2.66 / 2.52 | 1.32 / 2.25 |
+
+Both rows are from `signoff sim build/work.toml dac_settle --corner C --at temp=-20,85` on the
+schematic. What is left has two causes. At slow the strobes read E's offset from VB and the base
+resistors (see "Settling floor from VB"). At fast, 85 C DUM sits about 150 mV above E at code 0000,
+because QD's base is on VDD and VB sits 260 mV below VDD there. The bits that move to DUM then lift
+NBIAS by 1.6 mV and the strobe of code 0000 reads 2.25% high.
+
+These were tried on copies of the bench and dropped. The figures are worst strobe errors with the
+scaled drivers.
+
+| Trial | tt, % | slow, % | fast, % | Why it was dropped |
+|---|---|---|---|---|
+| Mirror units at L = 1 or 2 um, same W/L | | | | a unit's slope at 0.2 V falls only from 0.104 to 0.086 and 0.071%/mV at slow, -20 C, and from 0.095 to 0.060%/mV at fast, 85 C, for 4 to 16 times the gate area |
+| DUM from two Nx 6 npn13G2 with their bases on VB through 5.9 kOhm (needs a VB pin on the DAC) | 1.04 / 2.09 | 1.14 / 3.16 | 0.62 / 1.25 | the base current no longer changes with the code and NBIAS stays still, but EN now loads VB with the base current of all 27 units, so the early strobes at slow, 85 C read 3.1% high |
+| R1 and R2 halved to about 2.9 kOhm | 0.82 / 1.57 | 2.54 / 2.21 | 0.98 / 1.89 | the base node settles faster, but VB's offset stays and the tank carries twice the base resistors' load |
+| SN widened to 40 um | 0.80 / 1.36 | 2.85 / 3.23 | 0.93 / 1.60 | no gain at slow |
+
+The dummy trial shows that the floor comes from the pin's load, not from the DAC. With the same
+dummy and, for the trial only, an ideal keeper on VB that draws the base current of all 27 units
+while EN is low, VB's load never changes and the worst strobe falls to 0.56% at tt, 85 C, 0.61% and
+0.79% at slow, -20 and 85 C, and 0.46% at fast, 85 C. A real keeper must follow the npn13G2's
+current gain, which spans 290 (slow, 85 C) to 2016 (fast, -20 C) for the 27 units, so a fixed sink
+cannot replace it, and an npn13G2 keeper at the units' own current would draw 5.8 mA with EN low.
+
+A buffer for VB inside the core (a follower from the pin and a diode back up, fed by a PMOS
+source) cannot work at slow, because VB (1.155 V) sits above VDD (1.14 V) and the PMOS source has no
+headroom. A cascode on the mirror needs about four thermal voltages across each device, about 0.25 V
+at 85 C, which E does not give (see "Cascode on the mirror").
 
 ## Comparator decides on its own mismatch
 
