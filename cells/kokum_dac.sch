@@ -175,16 +175,17 @@ C {lab_pin.sym} 1580 600 0 0 {name=l105 lab=NBIAS}
 C {lab_pin.sym} 1620 600 0 1 {name=l106 lab=VSS}
 T {50 uA bleed: QD never idles at zero current} 1640 635 0 0 0.2 0.2 {}
 T {EN buffers} 0 780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 850 0 0 {name=PE1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 850 0 0 {name=PE1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 880 0 1 {name=l107 lab=ENB}
 C {lab_pin.sym} 20 820 0 1 {name=l108 lab=VDD}
 C {lab_pin.sym} -20 850 0 0 {name=l109 lab=EN}
 C {lab_pin.sym} 20 850 0 1 {name=l110 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 950 0 0 {name=NE1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 950 0 0 {name=NE1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 920 0 1 {name=l111 lab=ENB}
 C {lab_pin.sym} 20 980 0 1 {name=l112 lab=VSS}
 C {lab_pin.sym} -20 950 0 0 {name=l113 lab=EN}
 C {lab_pin.sym} 20 950 0 1 {name=l114 lab=VSS}
+T {sized for SP and the series GD pull-ups, so the tail starts no later after EN than with 1 um bit drivers} 40 985 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 850 0 0 {name=PE2 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 880 0 1 {name=l115 lab=ENF}
 C {lab_pin.sym} 320 820 0 1 {name=l116 lab=VDD}

@@ -278,8 +278,8 @@ resistance of about 1 kOhm, with 10 pF on the pin. Each change of the tail code 
 current, and VB follows with a time constant near 20 ns, so E at a strobe sits a few millivolts off
 its settled level. The base resistors (R1 and R2, about 5.9 kOhm) add a faster part of about 1 ns.
 The DAC's output current moves about 0.1%/mV with E near 0.2 V, so every strobe reads high while VB
-recovers from EN and from each step up. At slow, 85 C E sits 21 mV above its operating point at the
-first strobe and 33 mV above it at the strobe of code 1111, which read 2.3% and 2.5% high. With the
+recovers from EN and from each step up. At slow, 85 C E sits 20 mV above its operating point at the
+first strobe and 33 mV above it at the strobe of code 1111, which read 2.35% and 2.18% high. With the
 VB source made stiff in a trial run, the floor at slow, 85 C fell to about 0.3%. It stays on the open
 list with the figures of "Bit switches at a code change".
 
@@ -305,33 +305,47 @@ given as shares of the bit's switch width (80 um for bit 3).
 | NC, NF | GD pull-down | 1/20 |
 | PA, PB, NA, NB | NAND | 1/10 |
 
+The series pull-ups PF load ENB, which also switches SP. With ENB's inverter left at 4 and 2 um,
+the tail reached half its current about 0.15 ns later after EN, so `cal_lo` at slow started in
+2.13 ns instead of 1.96 ns and read its amplitude 26.9% low instead of 24.7% (code 15, `short`),
+past the 25% limit. PE1 and NE1 are now 6 and 3 um, and the tail comes up after EN slightly faster
+than with the first drivers. `cal_lo` at slow then starts in 1.48 ns and reads 23.5% low at code 15
+(`short`), against 1.96 ns and 24.7% with the first drivers.
+
 | Worst strobe error, % (-20 / 85 C) | tt | slow | fast |
 |---|---|---|---|
 | Drivers of 1 to 4 um | 0.83 / 1.61 | 5.42 / 3.38 | 4.38 / 4.95 |
-| Scaled drivers | 0.84 / 1.63 | 2.66 / 2.52 | 1.32 / 2.25 |
+| Scaled drivers | 0.83 / 1.62 | 1.94 / 2.35 | 1.76 / 2.80 |
 
 Both rows are from `signoff sim build/work.toml dac_settle --corner C --at temp=-20,85` on the
 schematic. What is left has two causes. At slow the strobes read E's offset from VB and the base
 resistors (see "Settling floor from VB"). At fast, 85 C DUM sits about 150 mV above E at code 0000,
 because QD's base is on VDD and VB sits 260 mV below VDD there. The bits that move to DUM then lift
-NBIAS by 1.6 mV and the strobe of code 0000 reads 2.25% high.
+NBIAS by 1.9 mV and the strobe of code 0000 reads 2.80% high.
 
-These were tried on copies of the bench and dropped. The figures are worst strobe errors with the
-scaled drivers.
+These were tried on copies of the bench with the scaled drivers and dropped.
 
 | Trial | tt, % | slow, % | fast, % | Why it was dropped |
 |---|---|---|---|---|
 | Mirror units at L = 1 or 2 um, same W/L | | | | a unit's slope at 0.2 V falls only from 0.104 to 0.086 and 0.071%/mV at slow, -20 C, and from 0.095 to 0.060%/mV at fast, 85 C, for 4 to 16 times the gate area |
-| DUM from two Nx 6 npn13G2 with their bases on VB through 5.9 kOhm (needs a VB pin on the DAC) | 1.04 / 2.09 | 1.14 / 3.16 | 0.62 / 1.25 | the base current no longer changes with the code and NBIAS stays still, but EN now loads VB with the base current of all 27 units, so the early strobes at slow, 85 C read 3.1% high |
-| R1 and R2 halved to about 2.9 kOhm | 0.82 / 1.57 | 2.54 / 2.21 | 0.98 / 1.89 | the base node settles faster, but VB's offset stays and the tank carries twice the base resistors' load |
-| SN widened to 40 um | 0.80 / 1.36 | 2.85 / 3.23 | 0.93 / 1.60 | no gain at slow |
+| DUM from two Nx 6 npn13G2 with their bases on VB through 5.9 kOhm (needs a VB pin on the DAC) | 1.28 / 2.07 | 1.24 / 3.20 | 1.18 / 1.24 | the base current no longer changes with the code and NBIAS stays still, but EN now loads VB with the base current of all 27 units, so the first strobe at slow, 85 C reads 3.2% high |
+| R1 and R2 halved to about 2.9 kOhm | 0.81 / 1.55 | 1.96 / 2.26 | 1.57 / 2.56 | the base node settles faster, but VB's offset stays and the tank carries twice the base resistors' load |
+| SN widened to 40 um | 0.66 / 1.37 | 2.11 / 2.65 | 1.53 / 2.35 | no gain at slow |
 
-The dummy trial shows that the floor comes from the pin's load, not from the DAC. With the same
-dummy and, for the trial only, an ideal keeper on VB that draws the base current of all 27 units
-while EN is low, VB's load never changes and the worst strobe falls to 0.56% at tt, 85 C, 0.61% and
-0.79% at slow, -20 and 85 C, and 0.46% at fast, 85 C. A real keeper must follow the npn13G2's
-current gain, which spans 290 (slow, 85 C) to 2016 (fast, -20 C) for the 27 units, so a fixed sink
-cannot replace it, and an npn13G2 keeper at the units' own current would draw 5.8 mA with EN low.
+DUM matters as much as VB at slow, -20 C and at fast, 85 C. With DUM held at E by an ideal source in
+a trial, the worst strobe falls from 1.94% to 1.08% at slow, -20 C and from 2.80% to 1.03% at fast,
+85 C. A DUM referred to E inside the DAC (QD at Nx 10 with its base on a diode-connected npn13G2 that
+stands on E, fed with 160 uA from PG and with the same current taken back from E by an NBIAS mirror)
+reached 1.48% and 1.08% there. It was not kept, because the feed has only 80 mV across it at slow,
+-20 C, so the diode gets about half its current and the settled current at code 0111 rises by 2.3%.
+
+The dummy trial shows that the rest of the floor comes from the pin's load, not from the DAC. With
+the same dummy and, for the trial only, an ideal keeper on VB that draws the base current of all 27
+units while EN is low, VB's load never changes and the worst strobe falls to 0.86% at tt, 85 C,
+0.41% and 0.65% at slow, -20 and 85 C, and 0.83% at fast, 85 C. A real keeper must follow the
+npn13G2's current gain, which spans 290 (slow, 85 C) to 2016 (fast, -20 C) for the 27 units, so a
+fixed sink cannot replace it, and an npn13G2 keeper at the units' own current would draw 5.8 mA with
+EN low.
 
 A buffer for VB inside the core (a follower from the pin and a diode back up, fed by a PMOS
 source) cannot work at slow, because VB (1.155 V) sits above VDD (1.14 V) and the PMOS source has no
