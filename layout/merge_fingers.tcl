@@ -2,7 +2,7 @@
 #
 # Usage: tclsh layout/merge_fingers.tcl IN.spice OUT.spice
 #
-# Magic writes every MOS finger of the core as its own device (1,534 of them, 288 of them dummies
+# Magic writes every MOS finger of the core as its own device (about 1,500 of them, 288 of them dummies
 # with every terminal on VSS), and a transient on that netlist runs about six times longer than on
 # the merged one. Fingers that share all four nets, the model and W and L become one device with
 # m set to their count and the mean of their junction areas and perimeters. Drain and source are

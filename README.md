@@ -11,7 +11,7 @@ buffers the tank into a mixer's LO port. The supply is 1.2 V +-5% from -20 to 85
 ```
                  VDD (centre tap)
                       |
-              +---- coil ----+            lumped, 26.5 pH, Q 15 at 60 GHz
+              +---- coil ----+            lumped, 26.3 pH, Q 15 at 60 GHz
               |              |
               +- wiring L ---+            drawn feed and spines, 10.4 pH
               |              |
@@ -146,8 +146,10 @@ fails on a difference. The bank's Q and capacitance are judged by `.ac` with the
 unchanged. See the design notes for the evidence.
 
 The core is drawn (`layout/kokum_core.tcl`), clean in the kit's DRC deck and matched in LVS, and
-`signoff/kokum_core.toml` judges it with its extraction. The oscillator benches in `signoff/kokum.toml`
-simulate the schematic core carrying the drawn wiring as the kit's `cparasitic` loads, read from the
-extraction (`spice/kokum_core_loads.sed`), because a transient of the extracted core runs many times
-longer than one run is allowed. Every bench places the drawn wiring inductance (10.4 pH, written by the
-layout script into `build/layout/kokum_wiring.sp`) between the coil and the core.
+`signoff/kokum_core.toml` judges it with Magic's extraction. Every bench in `signoff/kokum.toml` that
+instantiates the core simulates its capacitance-only extraction with the parallel MOS fingers merged
+into one device each and the shorted dummies dropped (`layout/merge_fingers.tcl`, built by `make all`
+from `signoff extract`), which signoff matches against the schematic before it simulates. The benches
+use ngspice's KLU solver, which runs the extracted core about as fast as the schematic. Every bench places the drawn
+wiring inductance (10.4 pH, written by the layout script into `build/layout/kokum_wiring.sp`) between
+the coil and the core.

@@ -464,17 +464,52 @@ levers left are a unit floorplan with the bias resistors beside the shunt device
 node moves the ratio by about 0.013), a larger varactor swing, which widens every band at the low end,
 and a larger unit MIM, which raises the switched share at the cost of the unit's Q.
 
+## Varactor gate bias and the bottom of the range
+
+The varactor's gates sit at VDD/2 through rhigh, so at VTUNE = VDD the PMOS is only about 0.15 V past
+inversion and the tank's swing might pull it out of inversion for part of each cycle. To test that
+before drawing it, a resistor from the gates' bias node to VSS was added to a copy of the extraction,
+moving the bias to 0.38 and 0.29 VDD. `tune_lo` at fast, -20 C (tail code 15, 0.90 V of swing) read
+58.852 and 58.845 GHz against 58.891 GHz (plain ngspice on the run's own deck, 2026-12-21), so the
+varactor's compression is not what narrows the range, and the bias was left at VDD/2.
+
+With the coil at 26.3 pH on the extraction, band code 0 at slow, 85 C reads 63.67 GHz and band code
+31 at fast, -20 C 59.05 GHz (`signoff sim`, 2026-12-21), a ratio of 1.078 against the 1.086 that 58
+to 63 GHz needs. Three passes of the tank's layout, the coil's centring and the varactor's bias have
+been tried, and the bottom row stays open. What is left is a larger switched share of the tank: a
+larger unit MIM with its switches scaled, at the cost of the bank's Q at band code 31, where the
+amplitude is already short at slow, 85 C.
+
 ## Extracted core in a transient
 
-With the layout key set, `tune_hi` at slow, 85 C on Magic's extraction did not finish within 20 CPU
-minutes, against about 2 minutes on the schematic. The extraction holds every MOS finger as a device
-(1310 of them, 160 of them dummies) and 6989 capacitances, 4796 of them under 0.1 fF. Moving the
-coupling capacitances under 0.5 fF to ground gave 51 s for 0.4 ns of simulation, still four times the
-schematic, and joining the fingers into single devices made it slower (234 s). The benches therefore
-simulate the schematic core with the drawn wiring back-annotated as the kit's cparasitic loads
-(`spice/kokum_core_loads.sed`: the tank spines, the TP-TN coupling and every unit's inner nodes, from
-the extraction), and the extraction itself is simulated by `core_ac` in the core's configuration. The
-transistor rows on the extraction stay on the open list.
+Magic writes each MOS finger of the core as its own device (about 1,500 of them, 288 of them dummies
+with every terminal on VSS) beside about 7,000 capacitances. With ngspice's default Sparse 1.3 solver,
+`tune_hi` at slow, 85 C on that netlist did not finish 0.4 ns in 43 CPU minutes, so the first drawn
+core was simulated as the schematic carrying its wiring as back-annotated loads. Two changes made the
+extraction fast enough for every transistor bench:
+
+- The KLU solver (`klu` in the benches' options) ran the same run in 7 minutes. On the schematic it
+  gave 64.3898 GHz both ways in 77 s against 90 s, and cut `core_ac` at slow to 5 minutes.
+- `layout/merge_fingers.tcl` joins the fingers that share all four nets, W and L into one device with
+  m, with their mean junction areas, and drops the dummies. Every capacitance stays. The run then
+  took 72 s and read 62.978 GHz and 0.159 V, against 62.980 GHz and 0.161 V on Magic's own netlist.
+
+The benches in `signoff/kokum.toml` now simulate the merged extraction, which signoff matches against
+the schematic before each run. It reads lower than the back-annotated schematic did: at slow, 85 C
+band code 0 reads 65.07 GHz on `.ac` against 65.90 GHz, and band code 31 at fast, -20 C
+58.89 GHz in `tune_lo` against 60.23 GHz (`signoff sim`, 2026-12-21). The loads came from an earlier
+extraction and carried no junction areas, which the schematic netlist leaves out. How much of the
+difference each accounts for was not separated.
+
+## Drivers of the drawn DAC
+
+On the extraction the core started about 1 ns later than on the schematic. The EN pin carries 144 fF
+of drawn wiring behind its 1 kOhm source, and ENB 146 fF with the 160 um gate of SP behind a 2 um NMOS,
+so ENB took until 1.3 ns to fall at slow, 85 C and E left its idle level of 0.71 V only after 1.0 ns.
+`tune_hi` then read 62.98 GHz at 0.16 V at its 2.4 ns window, and 63.60 GHz at 0.27 V when run to 6 ns.
+The bit drivers scaled with their switches and the larger ENB inverter (6 and 3 um, note "Bit switches
+at a code change") brought the tank up in time: `tune_hi` at slow, 85 C reads 63.505 GHz at 0.304 V on
+the extraction (`signoff sim`, 2026-12-21). The drawn bit nets still carry 75 to 100 fF each.
 
 ## Logic delay and trial timing
 
