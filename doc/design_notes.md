@@ -384,3 +384,97 @@ removes the upward part. The sink is now about 200 uA, so the 0.5 pF hold falls 
 step down within the 0.5 ns before a strobe, and the replica's sink ratio was re-centred to 7.5 for it
 (9.5 and 5.9 read 13 mV off either way, `det_mm` at tt). `decision_at_cal` is met at every corner in the
 clean-clone run of 2026-12-21.
+
+## Detector mismatch
+
+`det_mm` read VDET minus VREP at the target amplitude with a 3 sigma of -23.9 mV at slow and
++23.3 mV at fast (10 seeds), against 10 mV. The kit draws npn13G2 mismatch as one area factor for
+each instance (sigma 10%, whatever Nx is), so a device's Vbe spreads by about Vt times 0.1 at low
+current and by more near its knee, where re, high injection and self-heating follow the same factor.
+A larger Nx therefore does not reduce the spread, and only separate instances average it.
+
+### Split of the spread
+
+The spread was split as for the comparator, with mismatch on one group only (seeds 1 to 10, the
+comparator without mismatch). Figures are sigma in mV.
+
+| Devices with mismatch | tt | slow | fast |
+|---|---|---|---|
+| detector followers Q1, Q2 | 3.32 | 2.93 | 3.72 |
+| replica followers Q3, Q4 (first version) | 4.78 | 4.69 | 4.91 |
+| sinks and switches M1 to M4 | 0.61 | | |
+| every device of the first version | 6.11 | | |
+| replica followers Q3 to Q18 and R1 (present) | | | 1.43 |
+
+Each replica device of the first version carried 750 uA DC, a third of its knee current, and spread
+by about 6.8 mV at tt against 4.7 mV for a detector follower, whose average current is 100 uA. The
+followers' share falls only slowly with their current: 3.18, 3.72 and 4.74 mV at fast with a 100, 200
+and 400 uA sink.
+
+The mean moved with temperature as well. With no mismatch and no comparator, VDET minus VREP read
+-6.6, -1.6 and +3.4 mV at slow, tt and fast, and -5.2, -1.6 and +3.6 mV on the tt models at -20, 27
+and 85 C. The replica's self-heating gives a fixed 3.5 mV of it. By calculation, the peak factor of the
+followers' current pulses, which falls as the temperature rises, gives about 4 mV of the drift.
+
+### Replica
+
+The replica is now 16 separate Nx 1 followers (Q3 to Q18) at about 94 uA each, on the same 1.5 mA
+sink, with their emitters joined through R1 (rppd, 20 by 3.6 um, about 50 Ohm) onto VREP. At this
+density VREP follows VDET over temperature, and R1 lowers VREP by the 80 mV of Vbe that the lower
+density saves. The drop across R1 follows the replica sink, which rises by about 13% from slow to tt
+and again to fast with VREP and the supply, while R1 moves by 10% against it with the resistor
+corner. The follower count sets how far the mean drifts against that:
+
+| Replica followers | R1 | slow, mV | tt, mV | fast, mV |
+|---|---|---|---|---|
+| 2 (first version) | none | -6.5 | -1.6 | +3.5 |
+| 4 | none | -35.8 | -32.4 | -29.4 |
+| 4 | 20 by 1.5 um | -1.4 | +4.0 | +8.3 |
+| 8 | none | -58.2 | -57.2 | -57.2 |
+| 12 | none | -69.6 | -70.1 | -72.0 |
+| 16 | none | -77.1 | -78.7 | -82.1 |
+| 16 | 20 by 3.54 um | -2.7 | -0.1 | -1.0 |
+
+These are nominal figures with no comparator. With the comparator in place and R1 at 3.6 um, the
+nominal reads -1.3, +1.6 and +1.2 mV. A first cut at 3.5 um, shortened where it should have been
+lengthened, read -3.3, -0.4 and -0.9 mV nominal and a mean of -1.2, -3.7 and -2.1 mV over the ten
+seeds.
+
+The replica's supply current and its load on VTGT are unchanged, and no device was added on TP or
+TN. Note that VREP's drop now scales with the sink current itself, where the first version's
+Vt ln term was common to both sides. VDET minus VREP therefore moves by about 0.8 mV per percent of
+error in the NBIAS current. In `det_mm`, whose NBIAS is a bare diode, the difference at the strobe
+1.5 ns after EN read 17.5 mV above its value at 3.5 ns (2.7 mV before), and 6.9 mV at 2.5 ns (slow,
+no mismatch). In the IP the DAC drives NBIAS through about 30 Ohm. The bench's `altermod` loop
+names Q1 to Q18 by number, so it must follow the count.
+
+### Other attempts
+
+| Change | Result | Kept |
+|---|---|---|
+| Replica of two Nx 8 devices on the same sink | replica sigma 3.16 mV at fast (from 4.91), from the lower density alone, with VREP 80 mV high. Matching the density needs 12 mA | no |
+| Detector sink at 160 uA with a 0.41 pF hold, which keeps the hold's time constant | followers' sigma 3.76 against 3.91 mV at fast on the same seeds, with the hold at 15.2 times the comparator's input at slow | no |
+
+### Results
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| `det_mm`, mean - 3 sigma / mean + 3 sigma, first version, mV | -19.8 / 16.9 | -23.9 / 11.1 | -15.7 / 23.3 | within 10 |
+| `det_mm`, mean - 3 sigma / mean + 3 sigma, present, mV | -9.5 / 11.2 | -11.0 / 7.5 | -11.6 / 11.7 | within 10 |
+| `det_mm` sigma, first version / present, mV | 6.12 / 3.45 | 5.83 / 3.07 | 6.50 / 3.89 | |
+| `det_cmp`, mean - 3 sigma / mean + 3 sigma, first version, mV | -26.0 / 28.0 | -20.9 / 29.5 | -31.8 / 25.4 | within 15 |
+| `det_cmp`, mean - 3 sigma / mean + 3 sigma, present, mV | -18.3 / 11.3 | -17.6 / 13.6 | -18.1 / 14.7 | within 15 |
+| Capacitance on TP at 60 GHz, first version and present, fF | 5.39 | 5.83 | 4.86 | no increase |
+| Detector supply current in `det_mm`, first version and present, mA | 1.80 | 1.57 | 2.04 | about 2.5 |
+
+The present figures come from `signoff sim` with 10 samples at each corner. Over seeds 11 to 30 at
+fast, outside the sign-off seeds, the first version read -12.0 / 19.8 mV (sigma 5.30) and the present
+one, with R1 at 3.5 um, -10.7 / 7.8 mV (sigma 3.08). The capacitance on TP is Im(Y)/omega from `.ac`
+at the operating point with TP and TN at VDD. The hold itself is unchanged: with the tank stepped
+from 0.29 to 0.25 V a side in 50 ps at slow, the hold falls 28 mV and sits within 2.0 mV of its
+settled value just before the next strobe, in both versions. `tune_hi` at slow, 85 C still reads
+64.39 GHz.
+
+The detector's own followers leave a 3 sigma of 8.8 to 11.2 mV over the ten seeds whatever the
+replica, so `det_mm` stays open at about 11 to 12 mV. Two Nx 1 followers are the least tank load.
+Meeting 10 mV needs more follower instances on TP and TN (about 5 fF each) or a trim.
