@@ -454,6 +454,7 @@ names Q1 to Q18 by number, so it must follow the count.
 |---|---|---|
 | Replica of two Nx 8 devices on the same sink | replica sigma 3.16 mV at fast (from 4.91), from the lower density alone, with VREP 80 mV high. Matching the density needs 12 mA | no |
 | Detector sink at 160 uA with a 0.41 pF hold, which keeps the hold's time constant | followers' sigma 3.76 against 3.91 mV at fast on the same seeds, with the hold at 15.2 times the comparator's input at slow | no |
+| Two Nx 1 followers on each of TP and TN, present replica | followers' sigma 1.76 mV at fast (from 3.72), with 10.08, 11.08 and 8.96 fF on TP at tt, slow and fast (from 5.39, 5.83 and 4.86) | no, it loads the tank |
 
 ### Results
 
@@ -473,8 +474,10 @@ one, with R1 at 3.5 um, -10.7 / 7.8 mV (sigma 3.08). The capacitance on TP is Im
 at the operating point with TP and TN at VDD. The hold itself is unchanged: with the tank stepped
 from 0.29 to 0.25 V a side in 50 ps at slow, the hold falls 28 mV and sits within 2.0 mV of its
 settled value just before the next strobe, in both versions. `tune_hi` at slow, 85 C still reads
-64.39 GHz.
+64.39 GHz. `osc` at tt calibrates the 60 GHz band to tail code 7 with a 2.47% amplitude error, reads
+1 at that code and 0 at the code below, and draws 23.19 mW.
 
 The detector's own followers leave a 3 sigma of 8.8 to 11.2 mV over the ten seeds whatever the
 replica, so `det_mm` stays open at about 11 to 12 mV. Two Nx 1 followers are the least tank load.
-Meeting 10 mV needs more follower instances on TP and TN (about 5 fF each) or a trim.
+Meeting 10 mV needs more follower instances on TP and TN (about 5 fF on each node for a second pair)
+or a trim.
