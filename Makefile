@@ -12,7 +12,7 @@ EXTRACTED := build/extracted/kokum_core_merged.spice
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH_NETLISTS := benches/kokum_fixture.sp $(EXTRACTED) $(filter-out %/kokum_core.spice,$(NETLISTS))
-NPN_LISTS := $(patsubst %,build/bench/npn_%.sp,setup saves stress) build/bench/dac_settle_npn.sp
+NPN_LISTS := $(patsubst %,build/bench/npn_%.sp,setup saves stress) build/bench/dac_settle_npn.sp build/bench/det_mm_npn.sp
 
 .PHONY: all netlists rtl tools clean npn-lists
 .DELETE_ON_ERROR:
@@ -63,6 +63,10 @@ build/bench/npn_%.sp: benches/npn_list.tcl $(BENCH_NETLISTS) spice/kokum.sp buil
 build/bench/dac_settle_npn.sp: benches/npn_list.tcl benches/dac_settle.sp $(CORE_PARTS) $(NETLISTS)
 	@mkdir -p $(@D)
 	tclsh benches/npn_list.tcl setup benches/dac_settle.sp build/cells/kokum_pair.spice build/cells/kokum_dac.spice build/netlist/kokum_det.spice build/netlist/kokum_buf.spice > $@
+
+build/bench/det_mm_npn.sp: benches/npn_list.tcl benches/det_mm.sp build/netlist/kokum_det.spice build/netlist/kokum_cmp.spice
+	@mkdir -p $(@D)
+	tclsh benches/npn_list.tcl setup benches/det_mm.sp build/netlist/kokum_det.spice build/netlist/kokum_cmp.spice > $@
 
 rtl: build/rtl/kokum_cal.vvp
 

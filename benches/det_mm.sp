@@ -38,11 +38,8 @@ ccmp cmp 0 3f
 .control
 set noaskquit
 
-* Apply the VBIC qco workaround of the transient benches to the detector's npn13G2 devices
-* (Q1 and Q2 follow the tank, Q3 to Q18 form the replica)
-foreach device 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
-  altermod xdet.xq$device:npn13g2_nx_vbic qco=0
-end
+* Apply the VBIC qco workaround of the transient benches to every npn13G2 here
+.include $ROOT/build/bench/det_mm_npn.sp
 
 * Settle at the nominal target and read the detector error over the last nanosecond
 echo "det_mm: nominal target"

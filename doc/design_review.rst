@@ -7,7 +7,7 @@ a second time after the first whole circuit had run at typical (R11 to R22).
 Each row gives the failing case, its severity, the fix now in the design or the reason for none, and
 the bench or run that covers it. Benches are run with ``signoff sim signoff/kokum.toml BENCH --corner
 CORNER``. Figures of R1 to R10 and 1 to 3 are from the schematic on 2026-12-20, and those of R11 to R22
-from the schematic carrying the drawn core's wiring loads, or from the extraction where a row says so,
+from the drawn core's extraction with its fingers merged, or from the schematic where a row says so,
 on 2026-12-21.
 
 .. list-table::
@@ -147,8 +147,8 @@ on 2026-12-21.
      - serious
      - The layout script prints the feed and spine lengths and the loop inductance, (mu0/pi) len
        acosh(d/w), and writes 10.4 pH (each branch's feed plus a third of its spine, the two branches in
-       parallel) into an include that stands between coil and core in every bench. The coil is 26.5 pH.
-     - ``tune_hi`` at slow, 85 C (64.41 GHz, schematic with the drawn loads); the script's printout.
+       parallel) into an include that stands between coil and core in every bench. The coil is 26.3 pH.
+     - ``tune_hi`` at slow, 85 C (63.67 GHz on the extraction); the script's printout.
    * - R15
      - The model-fit accuracy and the CI time do not fit together.
      - serious
@@ -157,7 +157,8 @@ on 2026-12-21.
    * - R16
      - A StrongARM cannot decide after CLK falls.
      - moderate
-     - The StrongARM decides within 361 ps at slow, -20 C and 5 mV, measured inside the cell.
+     - The StrongARM, with a resistively loaded preamplifier ahead of it for offset, decides within
+       398.5 ps at slow, -20 C and 5 mV, measured inside the cell.
      - ``cmp_alt`` decision time at every corner and both temperature ends (row
        ``comparator_decision_time``).
    * - R17
