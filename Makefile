@@ -8,7 +8,7 @@ XSCHEM_FLAGS := -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set
 LEAVES := kokum_pair kokum_ssap kokum_var kokum_dac kokum_det kokum_cmp kokum_buf
 CORE_PARTS := $(patsubst %,build/cells/%.spice,kokum_pair kokum_ssap kokum_var kokum_dac) spice/kokum_bank.sp spice/kokum_core.sp
 NETLISTS := $(patsubst %,build/netlist/%.spice,kokum_core kokum_det kokum_cmp kokum_buf)
-EXTRACTED := build/extracted/kokum_core_merged.spice
+EXTRACTED := build/extracted/kokum_core_reduced.spice
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH_NETLISTS := benches/kokum_fixture.sp $(EXTRACTED) $(filter-out %/kokum_core.spice,$(NETLISTS))
@@ -46,7 +46,7 @@ build/netlist/kokum_core.spice: $(CORE_PARTS)
 build/extracted/kokum_core.spice: build/gds/kokum_core.gds build/netlist/kokum_core.spice signoff/kokum_core.toml
 	signoff extract signoff/kokum_core.toml kokum_core
 
-$(EXTRACTED): layout/merge_fingers.tcl build/extracted/kokum_core.spice
+$(EXTRACTED): layout/reduce_extraction.tcl build/extracted/kokum_core.spice
 	tclsh $^ $@
 
 build/netlist/%.spice: build/cells/%.spice
@@ -103,7 +103,7 @@ layout-png: build/gds/kokum_core.gds
 
 # Run the whole oscillator at typical
 main: all
-	@echo "main: the whole oscillator at tt calibrates band code 15 (osc), about 8 CPU minutes with no output until it ends"
+	@echo "main: the whole oscillator at tt calibrates band code 15 (osc) on the extracted core, about 20 CPU minutes with no output until it ends"
 	signoff sim signoff/kokum.toml osc --corner tt
 
 # Run the project's own tests
@@ -111,6 +111,7 @@ test-own: all
 	tclsh tests/rtl/run.tcl
 	tclsh tests/leeson/run.tcl
 	tclsh tests/npn/run.tcl
+	tclsh tests/extraction/run.tcl
 
 # Sign off every configuration, then list what is still open
 # Run the configurations side by side, since each is bound by its longest runs

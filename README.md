@@ -148,7 +148,7 @@ unchanged. See the design notes for the evidence.
 The core is drawn (`layout/kokum_core.tcl`), clean in the kit's DRC deck and matched in LVS, and
 `signoff/kokum_core.toml` judges it with Magic's extraction. Every bench in `signoff/kokum.toml` that
 instantiates the core simulates its capacitance-only extraction with the parallel MOS fingers merged
-into one device each and the shorted dummies dropped (`layout/merge_fingers.tcl`, built by `make all`
+into one device each and the shorted dummies dropped (`layout/reduce_extraction.tcl`, built by `make all`
 from `signoff extract`), which signoff matches against the schematic before it simulates. The benches
 use ngspice's KLU solver, which runs the extracted core about as fast as the schematic. Every bench places the drawn
 wiring inductance (10.4 pH, written by the layout script into `build/layout/kokum_wiring.sp`) between

@@ -490,11 +490,11 @@ extraction fast enough for every transistor bench:
 
 - The KLU solver (`klu` in the benches' options) ran the same run in 7 minutes. On the schematic it
   gave 64.3898 GHz both ways in 77 s against 90 s, and cut `core_ac` at slow to 5 minutes.
-- `layout/merge_fingers.tcl` joins the fingers that share all four nets, W and L into one device with
+- `layout/reduce_extraction.tcl` joins the fingers that share all four nets, W and L into one device with
   m, with their mean junction areas, and drops the dummies. Every capacitance stays. The run then
   took 72 s and read 62.978 GHz and 0.159 V, against 62.980 GHz and 0.161 V on Magic's own netlist.
 
-The benches in `signoff/kokum.toml` now simulate the merged extraction, which signoff matches against
+The benches in `signoff/kokum.toml` now simulate the reduced extraction, which signoff matches against
 the schematic before each run. It reads lower than the back-annotated schematic did: at slow, 85 C
 band code 0 reads 65.07 GHz on `.ac` against 65.90 GHz, and band code 31 at fast, -20 C
 58.89 GHz in `tune_lo` against 60.23 GHz (`signoff sim`, 2026-12-21). The loads came from an earlier
