@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {kokum_dac: tail current DAC, 12 fixed units and 4 binary bits of 215 uA} -400 -700 0 0 0.4 0.4 {}
+T {kokum_dac: tail current DAC, 12 fixed units and 4 binary bits of 226 uA} -400 -700 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -660 0 1 {name=p1 lab=E}
 C {ipin.sym} -400 -630 0 0 {name=p2 lab=IREF}
 C {ipin.sym} -400 -600 0 0 {name=p3 lab=EN}
@@ -16,13 +16,13 @@ C {iopin.sym} -400 -450 0 1 {name=p8 lab=NBIAS}
 C {iopin.sym} -400 -420 0 1 {name=p9 lab=VDD}
 C {iopin.sym} -400 -390 0 1 {name=p10 lab=VSS}
 T {Reference and NBIAS driver} 0 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MRC l=0.5u w=18.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=MRC l=0.5u w=17.7u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=IREF}
 C {lab_pin.sym} 20 -270 0 1 {name=l2 lab=NREF}
 C {lab_pin.sym} -20 -300 0 0 {name=l3 lab=IREF}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=VSS}
 T {cascode diode, biases MN1C} 40 -265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MREF l=0.5u w=18.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -150 0 0 {name=MREF l=0.5u w=17.7u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 1 {name=l5 lab=NREF}
 C {lab_pin.sym} 20 -120 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} -20 -150 0 0 {name=l7 lab=NREF}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 1820 -300 0 1 {name=l42 lab=VSS}
 T {closes MD as a diode while EN is high} 1840 -265 0 0 0.2 0.2 {}
 T {MD drives NBIAS from about 30 Ohm while EN is high, so a step of the mirror drains settles in about a nanosecond.} 0 -400 0 0 0.2 0.2 {}
 T {While EN is low, SP and SN open and MREF holds NBIAS through RF at the same density.} 0 -380 0 0 0.2 0.2 {}
-T {Mirror units: one unit is 80 um against the 18.6 um reference, 215 uA, which keeps band code 31 at slow and band code 0 at fast within 20% at the range ends} 0 -100 0 0 0.2 0.2 {}
+T {Mirror units: one unit is 80 um against the 17.7 um reference, 226 uA, which centres band code 31 at slow and band code 0 at fast between their range ends on the extraction} 0 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MF l=0.5u w=960u ng=192 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l43 lab=XF}
 C {lab_pin.sym} 20 230 0 1 {name=l44 lab=VSS}

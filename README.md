@@ -26,7 +26,7 @@ buffers the tank into a mixer's LO port. The supply is 1.2 V +-5% from -20 to 85
         |                               +--> CMP --> kokum_cal --> T3..T0, EN
       pair (VB) --- E --- tail capacitor
                     |
-            tail DAC: 12 fixed units + 4 binary bits of 215 uA, from IREF, gated by EN
+            tail DAC: 12 fixed units + 4 binary bits of 226 uA, from IREF, gated by EN
 ```
 
 ## Results
@@ -84,8 +84,8 @@ To run the tests, as CI does (`.ci/run` calls this after installing its packages
 
     make test
 
-`make test` runs the calibration logic's testbench in Icarus, the tests of the Leeson estimate and of
-the npn13G2 lister, then `signoff run` on each configuration in `signoff/`, and prints
+`make test` runs the calibration logic's testbench in Icarus, the tests of the Leeson estimate, of
+the npn13G2 lister and of the extraction's reduction, then `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending`. `make crossings` and `make amp-map` run the longer sweeps outside CI. The clean-clone
 run on 2026-12-21 took 36 minutes on 8 cores and 251 CPU minutes.
 
@@ -96,11 +96,11 @@ run on 2026-12-21 took 36 minutes on 8 cores and 251 CPU minutes.
 | `cells/` | leaf cells as xschem schematics and symbols: kokum_pair, kokum_ssap, kokum_var, kokum_dac, kokum_det, kokum_cmp, kokum_buf |
 | `spice/` | levels above, hand-written: kokum_bank, kokum_core, kokum_coil, kokum, the logic's d_cosim wrapper, and the bench's LO load |
 | `rtl/kokum_cal.sv` | the calibration logic |
-| `layout/` | the core's Magic script (`make layout`), its PCell generator and the picture script (`make layout-png`) |
+| `layout/` | the core's Magic script (`make layout`), its PCell generator, the extraction's reduction for the benches and the picture script (`make layout-png`) |
 | `benches/` | ngspice benches and the Leeson script |
 | `signoff/` | the sign-off configurations (the IP, and the drawn core), the locked limits and the open list |
 | `sweeps/` | configurations run by make targets outside CI: the crossings of the ranges and the amplitude map |
-| `tests/` | the logic's testbench, the Leeson and npn list tests with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | the logic's testbench, the Leeson, npn list and extraction tests with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | [design notes](doc/design_notes.md), [design review](doc/design_review.rst), [amplitude map](doc/amplitude.md), [crossings](doc/crossings.md), [run times](doc/runtime.md), the core's layout picture |
 
 ### Pins

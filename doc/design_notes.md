@@ -476,9 +476,12 @@ varactor's compression is not what narrows the range, and the bias was left at V
 With the coil at 26.3 pH on the extraction, band code 0 at slow, 85 C reads 63.67 GHz and band code
 31 at fast, -20 C 59.05 GHz (`signoff sim`, 2026-12-21), a ratio of 1.078 against the 1.086 that 58
 to 63 GHz needs. Three passes of the tank's layout, the coil's centring and the varactor's bias have
-been tried, and the bottom row stays open. What is left is a larger switched share of the tank: a
-larger unit MIM with its switches scaled, at the cost of the bank's Q at band code 31, where the
-amplitude is already short at slow, 85 C.
+been tried. A fourth trial widened the unit MIMs in a copy of the extraction, with the npn13G2
+switches unchanged: at 2.4 um the span is 1.089 (62.73 and 57.58 GHz) and at 2.5 um 1.098 (61.69 and
+56.17 GHz), with the coil at 26.3 pH (plain ngspice on the runs' own decks, 2026-12-21). Either is
+enough for both rows once the coil is re-centred, but the 9 to 18% more unit capacitance on the same
+switches lowers the bank's Q at band code 31 by about as much, where the calibrated amplitude is
+already short at slow. The bottom row stays open until the bank's switches are resized with the MIM.
 
 ## Extracted core in a transient
 
@@ -491,8 +494,11 @@ extraction fast enough for every transistor bench:
 - The KLU solver (`klu` in the benches' options) ran the same run in 7 minutes. On the schematic it
   gave 64.3898 GHz both ways in 77 s against 90 s, and cut `core_ac` at slow to 5 minutes.
 - `layout/reduce_extraction.tcl` joins the fingers that share all four nets, W and L into one device with
-  m, with their mean junction areas, and drops the dummies. Every capacitance stays. The run then
-  took 72 s and read 62.978 GHz and 0.159 V, against 62.980 GHz and 0.161 V on Magic's own netlist.
+  m, with their mean junction areas, and drops the dummies. The run then took 72 s and read
+  62.978 GHz and 0.159 V, against 62.980 GHz and 0.161 V on Magic's own netlist.
+- The same script moves each coupling capacitance under 0.1 fF (about 4,800 of 7,000) to ground at
+  both of its nets, which keeps every net's total. The first 6 ns of `cal_lo` at slow then took 150 s
+  against 181 s.
 
 The benches in `signoff/kokum.toml` now simulate the reduced extraction, which signoff matches against
 the schematic before each run. It reads lower than the back-annotated schematic did: at slow, 85 C
