@@ -14,6 +14,9 @@ ren ens en 1k
 * a teraohm on every node lets the DC solution with many saturated bank switches converge
 .options rshunt=1e12
 
+* ngspice 45 runs no .noise with KLU, so this bench goes back to Sparse
+.options sparse
+
 * tank probe: a test current for .ac and a noiseless differential short for .noise
 itest xdut.tp xdut.tn dc 0 ac 1
 rshort xdut.tp xdut.tn 1e12 noisy=0

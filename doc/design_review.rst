@@ -120,8 +120,8 @@ on 2026-12-21.
      - The conversion A / (I Rp) was found to stay within 0.83 to 0.93, so the spread came from Rp and
        from the start-up threshold. The base coupling grew to 96 fF and VB rose by 60 mV, which gave
        2.6:1 on the first tank. The drawn wiring then forced the coil to 26.5 pH, and the spread grew to
-       about 3.2:1, so the unit is 215 uA and the range ends sit near 20% at the worst corners. Band code
-       31 at slow, 85 C stays outside 20% (open).
+       about 3.2:1. On the extraction the unit is 226 uA, which keeps the range ends within the 25%
+       rows at slow and fast. Band code 31 at slow, 85 C stays outside 20% (open).
      - ``make amp-map`` (table in the amplitude notes); ``cal_hi`` and ``cal_lo`` amplitude rows at every
        corner; ``over`` and ``short`` printed by every calibrating bench.
    * - R12

@@ -53,3 +53,7 @@ The unit of 215 uA places the range ends where the sign-off corners need them: b
 -20 C reaches 0.40 V at code 15 (20% low) and band code 0 at fast, 85 C settles 16% high at code 0.
 Band code 31 at slow, 85 C stays 32% low at code 15 and is on the open list. The first design, with a
 51 pH coil and 10 fF of estimated wiring, had a spread of 2.6:1 (design notes, "Needed tail current").
+
+The map has not been rerun on the extracted core. On the extraction the tank reads about 2% lower in
+frequency and band code 31 at slow, -20 C calibrated 28% short at code 15 with the 215 uA unit, so the
+unit is now 226 uA (design notes, "Unit current on the extraction").

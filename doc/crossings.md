@@ -7,7 +7,8 @@ Each block's shortest bench runs once at each of them with `make crossings` (con
 `sweeps/crossings.toml`, outside CI). Every figure comes from the schematic, with the core carrying
 the drawn wiring's loads, from the run of 2026-12-21. The buffer's bench failed in that run, because its
 deck did not include the DAC that gives it NBIAS. It was mended and rerun alone at the five crossings
-on the same day (`signoff sim sweeps/crossings.toml buf_drive`).
+on the same day (`signoff sim sweeps/crossings.toml buf_drive`). These figures predate the benches' move to the
+extracted core and have not been rerun since. The configuration now simulates the extraction.
 
 | Crossing | Process | Supply | Temperature | Passives and npn13G2 |
 |---|---|---|---|---|
