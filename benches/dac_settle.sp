@@ -10,6 +10,10 @@ KOKUM dac_settle: tail current at each strobe of a search against its settled va
 * converge and moves no current by more than a few pA.
 .options rshunt=1e12
 
+* With KLU some settled operating points at slow, 85 C and fast, -20 C fail or settle with no
+* tail current, so this bench keeps Sparse
+.options sparse
+
 * supply through its bond wire resistance
 vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
