@@ -128,9 +128,10 @@ on 2026-12-21.
      - The tail current was judged before NBIAS settled (24% high 8 ns after EN).
      - serious
      - NBIAS is driven from about 30 Ohm by a gated diode while EN is high, and the bits are steered
-       between E and a dummy node. The error at a strobe 0.5 ns after its code lands fell from 48 to 87%
-       to 0.8 to 1.6% at tt and 3.4 to 5.4% at slow and fast. The rest comes from VB's 1 kOhm, 10 pF
-       source, which settles in about 20 ns after the pair's base current changes (open).
+       between E and a dummy node, and the bit drivers make before they break. The error at a strobe
+       0.5 ns after its code lands fell from 48 to 87% to 0.8 to 1.6% at tt and 1.7 to 2.7% at slow and
+       fast. The rest comes from VB's 1 kOhm, 10 pF source, which settles in about 20 ns after the pair's
+       base current changes (open).
      - ``dac_settle`` at every corner and both temperature ends; NBIAS printed at every strobe by
        ``osc``, ``cal_hi`` and ``cal_lo``.
    * - R13
@@ -139,6 +140,8 @@ on 2026-12-21.
      - Every transistor run gives the logic's outputs the flow's budget of 1.0 ns. A trial takes three
        cycles: the code lands 1.0 ns after its falling edge, the next strobe judges it 0.5 ns later,
        and CMP is captured on the rising edge after that strobe, with about 0.6 ns of setup.
+       On the extracted core the strobe 0.5 ns after a code lands comes before the drawn DAC's bit
+       nets have settled, and ``decision_at_cal`` fails at tt and fast (open).
      - ``osc``, ``cal_hi`` and ``cal_lo`` with the delayed outputs; the logic's testbench with 1 ns
        output delay and a 0.4 ns comparator.
    * - R14

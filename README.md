@@ -33,40 +33,43 @@ buffers the tank into a mixer's LO port. The supply is 1.2 V +-5% from -20 to 85
 
 | Figure | tt | slow | fast | Limit | Bench |
 |---|---|---|---|---|---|
-| Band code 0, VTUNE 0 V, tail code 0, GHz (-20 / 85 C) | 68.22 / 67.72 | 64.96 / 64.39 | 71.91 / 71.47 | at least 63.0 | tune_hi |
-| Band code 31, VTUNE at VDD, tail code 15, GHz (-20 / 85 C) | 57.30 / 56.98 | 54.66 / 54.24 | **60.25 / 60.00** | at most 58.0 | tune_lo |
-| Tank amplitude error after calibration, 60 GHz band, % | 2.5 | 3.4 | 6.6 | at most 25 | osc |
-| Calibrated tail code, 60 GHz band | 7 | 14 | 3 | | osc |
-| Supply power at the calibrated code, mW | 23.18 | 18.49 | 29.41 | at most 30 (tt) | osc |
-| Comparator decision at the calibrated code / the code below | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | osc |
-| Start-up on the stored code, band code 0 / 31, ns | 1.06 / 1.00 | 1.31 / 1.96 | 0.84 / 0.94 | at most 3.0 (slow) | cal_hi / cal_lo |
-| Largest npn13G2 collector-emitter voltage, band code 0 / 31, V | 1.14 / 1.17 | 1.03 / 1.03 | 1.29 / 1.25 | at most 1.5 (fast) | cal_hi / cal_lo |
-| LO swing into the LO load, band code 0 / 31, mV | 455 / 521 | 390 / 388 | 517 / 550 | at least 300 | cal_hi / cal_lo |
-| Amplitude error after calibration, band code 0 / 31, % | 0.6 / 6.8 | 2.3 / 24.7 (`short`) | 15.9 (`over`) / 3.6 | at most 25 | cal_hi / cal_lo |
-| Tail current error at a strobe, worst, % (-20 / 85 C) | 0.83 / 1.61 | **5.42 / 3.38** | **4.38 / 4.95** | at most 1 | dac_settle |
-| Comparator decision time at 5 mV, ps | 236 | 361 | 193 | at most 400 | cmp_alt |
+| Band code 0, VTUNE 0 V, tail code 0, GHz (-20 / 85 C) | 66.64 / 66.19 | 64.34 / 63.77 | 69.08 / 68.72 | at least 63.0 | tune_hi |
+| Band code 31, VTUNE at VDD, tail code 15, GHz (-20 / 85 C) | 56.68 / 56.37 | 54.50 / 54.09 | **59.04 / 58.80** | at most 58.0 | tune_lo |
+| Tank amplitude error after calibration, 60 GHz band, % | 24.6 | 4.6 | 8.7 | at most 25 | osc |
+| Calibrated tail code, 60 GHz band | 3 | 14 | 1 | | osc |
+| Supply power at the calibrated code, mW | 24.03 | 19.41 | 30.37 | at most 30 (tt) | osc |
+| Comparator decision at the calibrated code / the code below | **0** / 0 | 1 / **1** | **0** / 0 | 1 / 0 | osc |
+| Start-up on the stored code, band code 0 / 31, ns | 1.56 / 1.35 | 1.79 / 1.92 | 1.18 / 1.28 | at most 3.0 (slow) | cal_hi / cal_lo |
+| Largest npn13G2 collector-emitter voltage, band code 0 / 31, V | 1.14 / 1.18 | 1.01 / 1.04 | 1.31 / 1.20 | at most 1.5 (fast) | cal_hi / cal_lo |
+| LO swing into the LO load, band code 0 / 31, mV | 474 / 550 | 372 / 393 | 564 / 520 | at least 300 | cal_hi / cal_lo |
+| Amplitude error after calibration, band code 0 / 31, % | 4.3 (`over`) / 7.9 | 15.8 / 24.4 (`short`) | 22.4 (`over`) / 14.3 | at most 25 | cal_hi / cal_lo |
+| Tail current error at a strobe, worst, % (-20 / 85 C) | 0.81 / **1.63** | **1.97 / 2.55** | **1.67 / 2.68** | at most 1 | dac_settle |
+| Comparator decision time at 5 mV, ps | 256 | 398 | 206 | at most 400 | cmp_alt |
 | Comparator errors on alternating +5 and -5 mV, of 10 | 0 | 0 | 0 | 0 | cmp_alt |
-| Comparator offset, mean - 3 sigma / mean + 3 sigma, 10 samples, mV | -8.4 / **11.8** | -7.7 / **10.4** | **-10.2 / 14.1** | within 10 | cmp_mm |
-| Detector minus replica, mean - 3 sigma / mean + 3 sigma, 10 samples, mV | **-19.8 / 16.9** | **-23.9** / **11.1** | **-15.7 / 23.3** | within 10 | det_mm |
-| Detector and comparator trip point, mean - 3 sigma / mean + 3 sigma, mV | **-26.0 / 28.0** | **-20.9 / 29.5** | **-31.8 / 25.4** | within 15 | det_mm |
+| Comparator offset, mean - 3 sigma / mean + 3 sigma, 10 samples, mV | -8.1 / 8.5 | -7.8 / 8.0 | -8.6 / 9.8 | within 10 | cmp_mm |
+| Detector minus replica, mean - 3 sigma / mean + 3 sigma, 10 samples, mV | -9.9 / **10.8** | **-11.1** / 7.3 | **-12.4 / 10.9** | within 10 | det_mm |
+| Detector and comparator trip point, mean - 3 sigma / mean + 3 sigma, mV | -8.2 / **15.01** | -3.8 / **16.6** | -8.9 / **16.1** | within 15 | det_mm |
 | Least bank step between adjacent codes over 10 samples, fF | 3.27 | 3.58 | 2.95 | at least 0 | bank_mm |
 | SSAP unit, on-state Q ratio to an NMOS unit | 1.23 | 1.06 | 1.66 | at least 1.2 (stretch) | ssap_q |
-| Phase noise at 1 MHz from the 60 GHz band, Leeson estimate, dBc/Hz | -93.1 | -93.9 | -92.3 | at most -88 (stretch) | pn |
-| Least small-signal overlap of adjacent codes, extraction, MHz | 566 | 475 | 645 | at least 150 | core_ac |
+| Phase noise at 1 MHz from the 60 GHz band, Leeson estimate, dBc/Hz | -93.2 | -93.9 | -92.6 | at most -88 (stretch) | pn |
+| Least small-signal overlap of adjacent codes, MHz | 567 | 477 | 647 | at least 150 | core_ac |
 
-Bold figures miss their limit and stand on the open list. The core's row `core_ac` simulates its
-extraction. Every other figure comes from the schematic core carrying the drawn wiring's loads, the
-drawn wiring inductance and the schematic detector, comparator and buffer, because a transient of the
-extracted core runs far longer than one run is allowed (see Simulation notes). Each figure is from the
-clean-clone run of `.ci/run` on 2026-12-21 (`signoff run`, SIGNOFF OPEN for the IP and SIGNOFF PASS
-for the core). The calibrating runs' 1 ps step reads their frequencies about 1.3% low, and the tuning
-benches' 0.75 ps step reads about 0.8% low (see [the design notes](doc/design_notes.md)). The drawn
-core is 359 by 304 um (109,360 um2), clean in DRC and matched in LVS.
+Bold figures miss their limit and stand on the open list. Every bench that holds the core simulates
+its extraction (capacitance only, with the MOS fingers merged, see Simulation notes), with the drawn
+wiring inductance and the schematic detector, comparator and buffer. The block benches (`dac_settle`,
+`cmp_alt`, `cmp_mm`, `det_mm`, `bank_mm`, `ssap_q`) simulate their schematic cells. Each figure is from
+the clean-clone run of `.ci/run` on 2026-12-21 (`signoff run`, SIGNOFF OPEN for the IP and SIGNOFF
+PASS for the core). The calibrating runs' 1 ps step reads their frequencies about 1.3% low, and the
+tuning benches' 0.75 ps step reads about 0.8% low (see [the design notes](doc/design_notes.md)). The
+drawn core is 361 by 304 um (109,830 um2), clean in DRC and matched in LVS.
 
-The tuning range misses 58 GHz at band code 31 at fast, because the drawn wiring's fixed capacitance
-narrows the bank's span (design notes, "Wiring of the drawn tank"). The DAC settles to within 1% only
-at tt, and the detector's follower mismatch takes the detector and comparator past their 15 mV budget.
-These, with every part not built yet, are listed in `signoff/pending`.
+The tuning range misses 58 GHz at band code 31 at fast, because the drawn tank's fixed capacitance
+narrows the bank's span (design notes, "Varactor gate bias and the bottom of the range"). On the
+extraction a calibration trial is judged before the drawn DAC's bit nets have settled, so the
+comparator reads 0 at the calibrated code at tt and fast (design notes, "Trial decisions on the
+extracted core"). The DAC settles to within 1% only at tt, -20 C, and the detector's follower mismatch
+takes the detector and comparator past their budgets. These, with every part not built yet, are
+listed in `signoff/pending`.
 
 ## Getting started
 
@@ -87,7 +90,7 @@ To run the tests, as CI does (`.ci/run` calls this after installing its packages
 `make test` runs the calibration logic's testbench in Icarus, the tests of the Leeson estimate, of
 the npn13G2 lister and of the extraction's reduction, then `signoff run` on each configuration in `signoff/`, and prints
 `signoff/pending`. `make crossings` and `make amp-map` run the longer sweeps outside CI. The clean-clone
-run on 2026-12-21 took 36 minutes on 8 cores and 251 CPU minutes.
+run on 2026-12-21 took 38 minutes on 8 cores and 280 CPU minutes.
 
 ## Design
 

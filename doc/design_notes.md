@@ -442,6 +442,15 @@ temperature ends. IREF stays constant, and the unit is 215 uA: band code 31 at s
 24.7% low at code 15 and band code 0 at fast, 85 C 15.9% high at code 0, both inside the 25% rows, while
 band code 31 at slow, 85 C stays 32% low (open).
 
+## Unit current on the extraction
+
+On the extracted core with the 215 uA unit, band code 31 at slow, -20 C calibrated to code 15 with
+`short` and 28.3% low, past the 25% row, while band code 0 at fast, 85 C ended 14.6% high at code 0
+(`signoff sim`, 2026-12-21). The unit is now 226 uA (the reference at 17.7 um against the 80 um
+unit), which gives 24.4% short and 22.4% over at those two corners (clean-clone run,
+2026-12-21). Both rows are met with little margin, since the spread of the needed current is
+the open item.
+
 ## Wiring of the drawn tank
 
 The schematic carried 10 fF of estimated wiring on each of TP and TN. The first drawn core, a single
@@ -517,6 +526,18 @@ The bit drivers scaled with their switches and the larger ENB inverter (6 and 3 
 at a code change") brought the tank up in time: `tune_hi` at slow, 85 C reads 63.505 GHz at 0.304 V on
 the extraction (`signoff sim`, 2026-12-21). The drawn bit nets still carry 75 to 100 fF each.
 
+## Trial decisions on the extracted core
+
+On the extraction, `osc` calibrated the 60 GHz band to tail code 3 at tt and read 0 at that code in
+the confirmation, so `decision_at_cal` fails at tt and fast, and at slow the code below the
+calibrated one also reads 1 (clean-clone run, 2026-12-21). A copy of the tt run
+that printed the detector every 0.5 ns showed code 7 settling at 0.55 V with VDET 28 mV over VREP,
+then the trial of code 3, which reads 0.41 V once settled, being judged 1 while VDET was already
+30 mV under VREP half a nanosecond after the code landed. The strobe came before the tail, the tank
+and the hold had followed the step down. On the drawn DAC the bit nets (GE, GD and the NAND outputs)
+carry 75 to 100 fF of wiring each, while their drivers were sized for the switches' gates, down to
+1 um at bit 0. Sizing the drivers for the drawn nets is the likely fix, and has not been tried yet.
+
 ## Logic delay and trial timing
 
 The routed logic is held to 1.0 ns from CLK's falling edge to its outputs, so a code lands on the DAC
@@ -536,8 +557,9 @@ code 3, while the detector's hold was still falling: the larger input followers 
 into VDET at each strobe, the peak detector refills the downward part at once, and only its 100 uA sink
 removes the upward part. The sink is now about 200 uA, so the 0.5 pF hold falls 0.4 V/ns and follows a
 step down within the 0.5 ns before a strobe, and the replica's sink ratio was re-centred to 7.5 for it
-(9.5 and 5.9 read 13 mV off either way, `det_mm` at tt). `decision_at_cal` is met at every corner in the
-clean-clone run of 2026-12-21.
+(9.5 and 5.9 read 13 mV off either way, `det_mm` at tt). `decision_at_cal` was then met at every
+corner on the schematic core with its back-annotated loads. On the extraction it fails again (note
+"Trial decisions on the extracted core").
 
 ## Detector mismatch
 
