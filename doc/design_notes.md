@@ -438,9 +438,10 @@ now runs from under 3 mA to about 6.7 mA, about 3:1, and the amplitude map holds
 A PTAT law for IREF (50 uA at 27 C, 42 uA at -20 C, 60 uA at 85 C) was tried with a 208 uA unit, to give
 the hot corners more current. It starved band code 31 at slow, -20 C, which calibrated to code 15 with
 `short` and 37.6% low (`cal_lo`, 2026-12-21), because the slow corner needs the most current at both
-temperature ends. IREF stays constant, and the unit is 215 uA: band code 31 at slow, -20 C then ends
-24.7% low at code 15 and band code 0 at fast, 85 C 15.9% high at code 0, both inside the 25% rows, while
-band code 31 at slow, 85 C stays 32% low (open).
+temperature ends. IREF stays constant. On the back-annotated schematic a 215 uA unit left band code 31
+at slow, -20 C 24.7% low at code 15 and band code 0 at fast, 85 C 15.9% high at code 0, both inside
+the 25% rows, while band code 31 at slow, 85 C stayed 32% low (open). The extraction moved the unit to
+226 uA (note "Unit current on the extraction").
 
 ## Unit current on the extraction
 
