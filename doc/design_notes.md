@@ -535,9 +535,13 @@ calibrated one also reads 1 (clean-clone run, 2026-12-21). A copy of the tt run
 that printed the detector every 0.5 ns showed code 7 settling at 0.55 V with VDET 28 mV over VREP,
 then the trial of code 3, which reads 0.41 V once settled, being judged 1 while VDET was already
 30 mV under VREP half a nanosecond after the code landed. The strobe came before the tail, the tank
-and the hold had followed the step down. On the drawn DAC the bit nets (GE, GD and the NAND outputs)
-carry 75 to 100 fF of wiring each, while their drivers were sized for the switches' gates, down to
-1 um at bit 0. Sizing the drivers for the drawn nets is the likely fix, and has not been tried yet.
+and the hold had followed the step down: the amplitude took about 1 ns to fall from 0.55 to 0.41 V.
+On the drawn DAC the bit nets (GE, GD and the NAND outputs) carry 75 to 100 fF of wiring each, while
+their drivers were sized for the switches' gates, down to 1 um at bit 0. A copy of the same run with
+every bit driver three times wider (m = 3 on the 40 devices in the extraction) still read 1 on code 3
+with VDET 40 mV under VREP by 11.0 ns, and calibrated to code 3 at 0.43 V (plain ngspice, 2026-12-21),
+so the drivers are not what delays the step. The amplitude's own settling after a step down is the
+next suspect, and the trial's 0.5 ns between a code landing and its strobe is what it has to fit.
 
 ## Logic delay and trial timing
 
