@@ -140,8 +140,8 @@ on 2026-12-21.
      - Every transistor run gives the logic's outputs the flow's budget of 1.0 ns. A trial takes three
        cycles: the code lands 1.0 ns after its falling edge, the next strobe judges it 0.5 ns later,
        and CMP is captured on the rising edge after that strobe, with about 0.6 ns of setup.
-       On the extracted core the strobe 0.5 ns after a code lands comes before the drawn DAC's bit
-       nets have settled, and ``decision_at_cal`` fails at tt and fast (open).
+       On the extracted core the strobe 0.5 ns after a code lands comes before the tank amplitude has
+       followed a step down (about 1 ns), and ``decision_at_cal`` fails at tt and fast (open).
      - ``osc``, ``cal_hi`` and ``cal_lo`` with the delayed outputs; the logic's testbench with 1 ns
        output delay and a 0.4 ns comparator.
    * - R14

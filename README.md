@@ -65,7 +65,7 @@ drawn core is 361 by 304 um (109,830 um2), clean in DRC and matched in LVS.
 
 The tuning range misses 58 GHz at band code 31 at fast, because the drawn tank's fixed capacitance
 narrows the bank's span (design notes, "Varactor gate bias and the bottom of the range"). On the
-extraction a calibration trial is judged before the drawn DAC's bit nets have settled, so the
+extraction a calibration trial is judged before the tank amplitude has followed a step down, so the
 comparator reads 0 at the calibrated code at tt and fast (design notes, "Trial decisions on the
 extracted core"). The DAC settles to within 1% only at tt, -20 C, and the detector's follower mismatch
 takes the detector and comparator past their budgets. These, with every part not built yet, are
