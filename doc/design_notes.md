@@ -510,6 +510,13 @@ extraction fast enough for every transistor bench:
   both of its nets, which keeps every net's total. The first 6 ns of `cal_lo` at slow then took 150 s
   against 181 s.
 
+KLU failed in two benches, which therefore keep Sparse with their own `.options sparse` line. `pn`
+stopped with "Noise simulation is not (yet) supported with 'option KLU'", and `dac_settle` lost its
+operating point at slow, 85 C ("timestep too small") and settled code 4 with no tail current at fast,
+-20 C (signoff run, 2026-12-21). The first run of `osc` on the extraction also failed on its probes,
+because the extraction flattens the core's inner nets (xpair/bp becomes xpair_bp), so the calibrating
+and amplitude benches now probe the flattened names.
+
 The benches in `signoff/kokum.toml` now simulate the reduced extraction, which signoff matches against
 the schematic before each run. It reads lower than the back-annotated schematic did: at slow, 85 C
 band code 0 reads 65.07 GHz on `.ac` against 65.90 GHz, and band code 31 at fast, -20 C
