@@ -5,6 +5,9 @@ KOKUM amp_map: tank amplitude against tail current at one band
 .csparam vtarget=0.5
 .include $ROOT/benches/kokum_fixture.sp
 
+* tank noise: 4kT/Rp of about 150 ohm over the 100 GHz of a 5 ps draw, seeded
+inoise xdut.tp xdut.tn dc 0 trrandom(2 5p 0 3u 0)
+
 * enable and stepped tail code
 vens ens 0 dc 0 pwl(0 0 50p 0 70p {vdd})
 ren ens en 1k

@@ -39,16 +39,16 @@ rtp vdd tp 1
 rtn vdd tn 1
 
 * search on the pins: the logic's codes land 1 ns after its falling edges, EN with 0111 at
-* 2.25 ns, the first trial is strobed 3.5 ns later and each later code 0.5 ns after it lands
+* 2.25 ns, the first trial is strobed 3.5 ns later and each later code 1.5 ns after it lands
 * code      0111  0011  0101  0100  0111  1111  0000
-* applied   2.25  8.25  11.25 14.25 17.25 20.25 23.25
-* strobed   5.75  8.75  11.75 14.75 17.75 20.75 23.75
+* applied   2.25  8.25  12.25 16.25 20.25 24.25 28.25
+* strobed   5.75  9.75  13.75 17.75 21.75 25.75 29.75
 * The dc values are zero here and are set for each code's operating point.
 vens ens 0 dc 0 pwl(0 0 2.25n 0 2.27n {vdd})
-vt3s t3s 0 dc 0 pwl(0 0 20.25n 0 20.27n {vdd} 23.25n {vdd} 23.27n 0)
-vt2s t2s 0 dc 0 pwl(0 0 2.25n 0 2.27n {vdd} 8.25n {vdd} 8.27n 0 11.25n 0 11.27n {vdd} 23.25n {vdd} 23.27n 0)
-vt1s t1s 0 dc 0 pwl(0 0 2.25n 0 2.27n {vdd} 11.25n {vdd} 11.27n 0 17.25n 0 17.27n {vdd} 23.25n {vdd} 23.27n 0)
-vt0s t0s 0 dc 0 pwl(0 0 2.25n 0 2.27n {vdd} 14.25n {vdd} 14.27n 0 17.25n 0 17.27n {vdd} 23.25n {vdd} 23.27n 0)
+vt3s t3s 0 dc 0 pwl(0 0 24.25n 0 24.27n {vdd} 28.25n {vdd} 28.27n 0)
+vt2s t2s 0 dc 0 pwl(0 0 2.25n 0 2.27n {vdd} 8.25n {vdd} 8.27n 0 12.25n 0 12.27n {vdd} 28.25n {vdd} 28.27n 0)
+vt1s t1s 0 dc 0 pwl(0 0 2.25n 0 2.27n {vdd} 12.25n {vdd} 12.27n 0 20.25n 0 20.27n {vdd} 28.25n {vdd} 28.27n 0)
+vt0s t0s 0 dc 0 pwl(0 0 2.25n 0 2.27n {vdd} 16.25n {vdd} 16.27n 0 20.25n 0 20.27n {vdd} 28.25n {vdd} 28.27n 0)
 ren ens en 1k
 rt3 t3s t3 1k
 rt2 t2s t2 1k
@@ -119,7 +119,7 @@ alter vt0s dc = 0
 * Run the search and the hold after it
 echo "dac_settle: transient of the search"
 let points = 0
-tran 5p 40n 0 20p
+tran 5p 45n 0 20p
 rusage time
 let points = length(time)
 if points < 1000
@@ -139,7 +139,7 @@ while k < 7
     echo "dac_settle: code {$&code} settles to no tail current"
     quit 1
   end
-  let index = 1150 + 600 * k
+  let index = 1150 + 800 * k
   let i_now = i(vtail)[index]
   let v_now = v(nbias)[index]
   let i_ma = 1000 * i_now

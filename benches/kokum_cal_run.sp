@@ -5,6 +5,7 @@
 
 .include $ROOT/benches/kokum_fixture.sp
 .include $ROOT/spice/kokum_cal.sp
+.include $ROOT/build/bench/tank_noise_search.sp
 
 * logic, its reset and requests
 * Reset spans the first falling edge, because d_cosim passes no event for a level that
@@ -14,16 +15,16 @@ vrsts rsts 0 pwl(0 0 0.35n 0 0.37n {vdd})
 rrst rsts rst_n 1k
 vstarts starts 0 pwl(0 0 2.8n 0 2.82n {vdd*cycle} 3.8n {vdd*cycle} 3.82n 0)
 rstart starts start 1k
-venables enables 0 pwl(0 0 2.8n 0 2.82n {vdd*(1-cycle)} 25.8n {vdd*(1-cycle)} 25.82n {vdd})
+venables enables 0 pwl(0 0 2.8n 0 2.82n {vdd*(1-cycle)} 30.8n {vdd*(1-cycle)} 30.82n {vdd})
 renable enables enable 1k
 
 .csparam vhalf={vdd/2}
 .csparam cycle={cycle}
 .csparam vtarget=0.5
-* A search ends about 22 ns after start (24.5 ns with the code below confirmed). A restart
-* on the stored code follows at about 27 ns.
-.options method=trap reltol=1e-3
-.tran 1p {26.5n+4.2n*cycle}
+* A search ends about 26 ns into the run (30.2 ns with the code below confirmed). A restart
+* on the stored code follows at about 32 ns.
+.options method=trap reltol=1e-3 abstol=1e-9 vntol=1e-5
+.tran 1.25p {32.5n+3.2n*cycle}
 
 .control
 save v(xdut.tp) v(xdut.tn) v(en) v(done) v(over) v(short) v(cmp) v(t3) v(t2) v(t1) v(t0)
@@ -45,7 +46,7 @@ let short = v(short)[n] gt vhalf
 if over
   let t_cal = t_edge - 0.55n
 else
-  let t_cal = t_edge - 3.55n
+  let t_cal = t_edge - 4.55n
   let t_below = t_edge - 0.55n
   meas tran cmp_below find v(cmp) at=$&t_below
   let dec_below = cmp_below gt vhalf
@@ -70,7 +71,7 @@ if cycle
   let t_window = t_en + 2.6n
 else
   meas tran t_en when v(en)=$&vhalf rise=1
-  let t_window = t_done + 0.5n
+  let t_window = t_done + 1.5n
 end
 
 * 20 cycles of the tank at the calibrated code

@@ -44,9 +44,6 @@ rclk clks clk 1k
 xdut vdd 0 en b4 b3 b2 b1 b0 t3 t2 t1 t0 vtune_pin iref vb vtgt clk cmp lop lon kokum
 xload lop lon 0 lo_load
 
-* tank noise: 4kT/Rp of about 150 ohm over the 100 GHz of a 5 ps draw, seeded
-inoise xdut.tp xdut.tn dc 0 trrandom(2 5p 0 3u 0)
-
 * ngspice 45 leaves the companion term out of the VBIC epitaxial charge, which puts a false
 * base current of up to hundreds of uA on a saturated npn13G2 in a transient and stops the
 * run. The kit sets qco to 1e-18 C, so zero changes no DC or AC figure: apply it to every

@@ -3,6 +3,9 @@
 
 .include $ROOT/benches/kokum_fixture.sp
 
+* tank noise: 4kT/Rp of about 150 ohm over the 100 GHz of a 5 ps draw, seeded
+inoise xdut.tp xdut.tn dc 0 trrandom(2 5p 0 3u 0)
+
 * tail code and enable
 .include $ROOT/benches/kokum_tail.sp
 vens ens 0 pwl(0 0 50p 0 70p {vdd})

@@ -137,13 +137,13 @@ on 2026-12-21.
    * - R13
      - Routed logic cannot meet the 0.48 ns output delay that the transistor runs assumed.
      - serious
-     - Every transistor run gives the logic's outputs the flow's budget of 1.0 ns. A trial takes three
-       cycles: the code lands 1.0 ns after its falling edge, the next strobe judges it 0.5 ns later,
-       and CMP is captured on the rising edge after that strobe, with about 0.6 ns of setup.
-       On the extracted core the strobe 0.5 ns after a code lands comes before the tank amplitude has
-       followed a step down (about 1 ns), and ``decision_at_cal`` fails at tt and fast (open).
+     - Every transistor run gives the logic's outputs the flow's budget of 1.0 ns. On the extracted
+       core the tank's amplitude and the comparator's level shifters take about 1.3 ns to follow a new
+       code, so a trial takes four cycles: the code lands 1.0 ns after its falling edge, the second
+       strobe after it judges it 1.5 ns later, and CMP is captured on the rising edge after that
+       strobe, with about 0.6 ns of setup.
      - ``osc``, ``cal_hi`` and ``cal_lo`` with the delayed outputs; the logic's testbench with 1 ns
-       output delay and a 0.4 ns comparator.
+       output delay, 1.2 ns of settling after a code lands and a 0.4 ns comparator.
    * - R14
      - The wiring inductance between coil and bank takes the top margin, and a capacitance-only
        extraction does not see it.

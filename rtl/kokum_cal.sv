@@ -17,11 +17,12 @@ module kokum_cal (
 );
 
   // Falling edges from a code change to its cmp sample. A code leaves up to 1 ns after its
-  // falling edge, the next strobe judges it 0.5 ns later, and its decision is captured on the
-  // rising edge after that, so a trial takes three cycles. The first trial also waits for the
-  // tank and the detector to settle from start-up.
+  // falling edge, and the tank's amplitude and the comparator's input followers need about
+  // 1.2 ns more to follow it, so the second strobe after it lands judges it, 1.5 ns later. That
+  // decision is captured on the rising edge after the strobe, so a trial takes four cycles. The
+  // first trial also waits for the tank and the detector to settle from start-up.
   localparam logic [2:0] StartupWait = 3'd6;
-  localparam logic [2:0] TrialWait   = 3'd3;
+  localparam logic [2:0] TrialWait   = 3'd4;
 
   typedef enum logic [1:0] {
     Idle,

@@ -7,14 +7,16 @@ module kokum_cal_tb;
   localparam int Period = 1000;
   localparam int Never = 16;
 
-  // Routed outputs leave up to 1 ns after the falling edge, and the comparator's latch
-  // follows a strobe by up to 0.4 ns. The detector holds the start-up overshoot for a while,
-  // so the comparator reads 1 then whatever the code.
+  // Routed outputs leave up to 1 ns after the falling edge, the tank and the comparator's
+  // input take 1.2 ns more to follow a new code, and the comparator's latch follows a strobe
+  // by up to 0.4 ns. The detector holds the start-up overshoot for a while, so the comparator
+  // reads 1 then whatever the code.
   localparam int OutputDelay = 1000;
+  localparam int SettleTime = 1200;
   localparam int DecisionTime = 400;
   localparam int OvershootTime = 2500;
   localparam int FirstWait = 6;
-  localparam int TrialWait = 3;
+  localparam int TrialWait = 4;
   localparam int Cycles = FirstWait + 5 * TrialWait + 1;
 
   logic       clk = 1'b0;
@@ -30,6 +32,7 @@ module kokum_cal_tb;
   logic       over;
 
   logic [3:0] tail_seen;
+  logic [3:0] tail_settled;
   logic       osc_seen;
   time        osc_on_time;
   int         threshold = Never;
@@ -49,13 +52,14 @@ module kokum_cal_tb;
 
   // Delay the outputs as routed logic would
   always @(tail) tail_seen <= #OutputDelay tail;
+  always @(tail_seen) tail_settled <= #SettleTime tail_seen;
   always @(osc_en) osc_seen <= #OutputDelay osc_en;
   always @(posedge osc_seen) osc_on_time = $time;
 
   // Strobe the behavioural comparator
   always @(posedge clk)
     cmp <= #DecisionTime (osc_seen === 1'b1)
-        && (($time - osc_on_time < OvershootTime) || (int'(tail_seen) >= threshold));
+        && (($time - osc_on_time < OvershootTime) || (int'(tail_settled) >= threshold));
 
   task automatic report(input string name, input bit ok, input string detail);
     if (ok) begin

@@ -59,7 +59,7 @@ its extraction (capacitance only, with the MOS fingers merged, see Simulation no
 wiring inductance and the schematic detector, comparator and buffer. The block benches (`dac_settle`,
 `cmp_alt`, `cmp_mm`, `det_mm`, `bank_mm`, `ssap_q`) simulate their schematic cells. Each figure is from
 the clean-clone run of `.ci/run` on 2026-12-21 (`signoff run`, SIGNOFF OPEN for the IP and SIGNOFF
-PASS for the core). The calibrating runs' 1 ps step reads their frequencies about 1.3% low, and the
+PASS for the core). The calibrating runs' 1.25 ps step reads their frequencies about 1.5% low, and the
 tuning benches' 0.75 ps step reads about 0.8% low (see [the design notes](doc/design_notes.md)). The
 drawn core is 361 by 304 um (109,830 um2), clean in DRC and matched in LVS.
 
@@ -128,15 +128,16 @@ run on 2026-12-21 took 38 minutes on 8 cores and 280 CPU minutes.
 A search starts on `start`, on a band change while enabled, or on an enable whose band has no valid
 stored code. The routed logic is held to 1.0 ns from CLK's falling edge to its outputs, and every
 transistor run delays the outputs by that budget. A code therefore lands 1.0 ns after the edge that
-issued it, the next strobe judges it 0.5 ns later, and the comparator's latch holds that decision
-until the rising edge after it, where it is captured with about 0.6 ns of setup. A trial takes three
+issued it. The tank's amplitude and the comparator's input take about 1.3 ns more to follow it, so the
+second strobe after it lands judges it, 1.5 ns later, and the comparator's latch holds that decision
+until the rising edge after it, where it is captured with about 0.6 ns of setup. A trial takes four
 cycles. The first trial code (0111) is applied with EN and is judged on the strobe 3.5 ns after EN
 reaches the pins, once the tank and the detector have settled from start-up. The search keeps the
 smallest code that reads 1, then confirms that code (1) and the one below it (0), stores the code
 with its band and a valid flag, and raises `done`. A search ends with `short` when code 15 still reads
 0, and with `over` when code 0 already reads 1. An enable on a band with a valid code applies the
 stored code at once. Reset clears the flag, and a band change while disabled only clears it. A search
-takes 21 cycles, 21 ns at 1 GHz.
+takes 26 cycles, 26 ns at 1 GHz.
 
 ### Simulation notes
 

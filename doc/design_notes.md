@@ -537,29 +537,73 @@ the extraction (`signoff sim`, 2026-12-21). The drawn bit nets still carry 75 to
 ## Trial decisions on the extracted core
 
 On the extraction, `osc` calibrated the 60 GHz band to tail code 3 at tt and read 0 at that code in
-the confirmation, so `decision_at_cal` fails at tt and fast, and at slow the code below the
-calibrated one also reads 1 (clean-clone run, 2026-12-21). A copy of the tt run
-that printed the detector every 0.5 ns showed code 7 settling at 0.55 V with VDET 28 mV over VREP,
-then the trial of code 3, which reads 0.41 V once settled, being judged 1 while VDET was already
-30 mV under VREP half a nanosecond after the code landed. The strobe came before the tail, the tank
-and the hold had followed the step down: the amplitude took about 1 ns to fall from 0.55 to 0.41 V.
-On the drawn DAC the bit nets (GE, GD and the NAND outputs) carry 75 to 100 fF of wiring each, while
-their drivers were sized for the switches' gates, down to 1 um at bit 0. A copy of the same run with
-every bit driver three times wider (m = 3 on the 40 devices in the extraction) still read 1 on code 3
-with VDET 40 mV under VREP by 11.0 ns, and calibrated to code 3 at 0.43 V (plain ngspice, 2026-12-21),
-so the drivers are not what delays the step. The amplitude's own settling after a step down is the
-next suspect, and the trial's 0.5 ns between a code landing and its strobe is what it has to fit.
+the confirmation, so `decision_at_cal` failed at tt and fast, and at slow the code below the
+calibrated one also read 1 (clean-clone run, 2026-12-21). A copy of the tt run that printed the
+detector every 0.5 ns showed the trial of code 3 after code 7 judged 1 while VDET sat 30 mV under
+VREP. Bit drivers three times wider (m = 3 on the 40 devices in a copy of the extraction) changed
+nothing, so the drawn bit nets were not the cause.
+
+A plain ngspice run of the same deck with the logic replaced by a step of the tail code from 7 to 3,
+landing 0.5 ns before a strobe as in a search, printed the tank, the detector and the comparator's
+inner nodes every 50 ps (2026-12-21):
+
+| Time after the code lands | Tank amplitude | VDET - VREP | LP - LN | GP - GN |
+|---|---|---|---|---|
+| 0.2 ns | 0.543 V | +27.0 mV | +23.9 mV | +96 mV |
+| 0.5 ns (strobe) | 0.511 V | +12.9 mV | +16.9 mV | +102 mV |
+| 0.8 ns | 0.386 V | -31.5 mV | -3.3 mV | +29 mV |
+| 1.0 ns | 0.409 V | -36.7 mV | -15.9 mV | -17 mV |
+| 1.5 ns (next strobe) | 0.409 V | -34.6 mV | -26.7 mV | -109 mV |
+
+The tank's amplitude starts to fall about 0.2 ns after the code lands and settles, with a small
+undershoot, 0.8 ns after it. The comparator's PMOS level shifters (MF1 and MF2, on about 66 uA each
+into the preamplifier's gates) then follow with a time constant of about 0.3 ns, so LP - LN reaches
+its settled -28 mV only about 1.3 ns after the code lands. The strobe 0.5 ns after landing therefore
+judged the old code. The fix is in the logic: each trial is now judged by the second strobe after its
+code lands, 1.5 ns later, and takes four cycles (note "Logic delay and trial timing"). The logic's
+testbench gives its comparator model a settling time of 1.2 ns after a code lands, so a three-cycle
+trial now fails eight of its cases. With four-cycle trials `osc` at tt calibrated code 6 and read 1
+at it and 0 at code 5 (`signoff sim`, 2026-12-21).
 
 ## Logic delay and trial timing
 
 The routed logic is held to 1.0 ns from CLK's falling edge to its outputs, so a code lands on the DAC
-1.0 ns after the edge that issued it and the next strobe judges it 0.5 ns later. A strobe's decision
-is held by the comparator's SR latch until the next strobe has decided, so the logic captures CMP on
-the rising edge after the strobe, with about 0.6 ns of setup, and uses it on the next falling edge. A
-trial therefore takes three cycles, and a whole search with its two confirmations 21 cycles after the
-first trial's wait. The calibrating runs grew from 21.3 to 30.7 ns of simulated time, and their step went
-from 0.75 to 1 ps to keep each run near 10 CPU minutes. The calibrating runs' frequencies therefore read
-about 1.3% low, and the tuning benches keep 0.75 ps.
+1.0 ns after the edge that issued it. The tank and the comparator's input need about 1.3 ns more to
+follow it (note "Trial decisions on the extracted core"), so the strobe 1.5 ns after the code lands
+judges it. A strobe's decision is held by the comparator's SR latch until the next strobe has
+decided, so the logic captures CMP on the rising edge after that strobe, with about 0.6 ns of setup,
+and uses it on the next falling edge. A trial therefore takes four cycles, and a whole search with its
+two confirmations takes 26 cycles, the first trial's wait included. The calibrating runs take 32.5 ns of
+simulated time (35.7 ns with the restart). To keep them near 12 CPU minutes their step is at most
+1.25 ps, with `abstol` at 1 nA and `vntol` at 10 uV. Against 1 ps steps and the default tolerances,
+`osc` at tt calibrated the same code 6 with the same decisions, read the amplitude 0.15% lower and the
+frequency 0.16% lower (61.21 against 61.31 GHz), and took 715 s against 927 s (`signoff sim`,
+2026-12-21). The calibrating runs' frequencies therefore read about 1.5% low, while the tuning benches
+keep 0.75 ps.
+
+## Amplitude read on the last step's overshoot
+
+With four-cycle trials, `osc` at tt read 0.581 V at code 6, against 0.549 V at code 7 and 0.477 V at
+code 5 in a run of fixed codes. The bench measured 20 cycles 0.5 ns after `done`, and `done` lands
+with the step from the code below back up to the calibrated code, which overshoots by about 0.1 V
+for 0.8 ns. The window now starts 1.5 ns after `done`, as a trial's strobe does, and the run is 1 ns
+longer for it.
+
+## Tank noise breakpoints
+
+The benches kick the tank's start-up with its thermal noise, a current of 3 uA rms across TP and TN
+drawn every 5 ps. As a `trrandom` source it set a breakpoint at every draw for the whole run, and
+ngspice cuts its step after each breakpoint. A 3.3 ns run of the extracted oscillator took 5285 time
+points and 111 s with the source, and 3362 points and 70 s without it (plain ngspice, 2026-12-21),
+while a looser `abstol` and `vntol` saved only 10% and a larger `trtol` or `reltol` nothing. The noise
+in the calibrating runs is now a generated piecewise-linear source (`benches/tank_noise.tcl`,
+fixed seed) that is zero outside windows around each start-up, 4 to 6.5 ns and 32 to 34.5 ns around
+the search's EN and the restart. Once the tank swings, 3 uA of noise moves no figure that they print.
+The fixed-code runs keep the `trrandom` source, because their frequency reading depends on the step
+pattern: the steps after each breakpoint are short, and the trapezoidal rule's error grows with the
+step. `tune_hi` at slow, 85 C read 63.77 GHz with `trrandom`, 63.57 GHz with the generated source
+over the whole run and 63.51 GHz with it only up to 2 ns (`signoff sim`, 2026-12-21). That scatter
+of 0.4% sits on top of the 0.76% by which 0.75 ps steps read low (design review, R15).
 
 ## Detector hold after a step down
 
