@@ -491,7 +491,122 @@ switches unchanged: at 2.4 um the span is 1.089 (62.73 and 57.58 GHz) and at 2.5
 56.17 GHz), with the coil at 26.3 pH (plain ngspice on the runs' own decks, 2026-12-21). Either is
 enough for both rows once the coil is re-centred, but the 9 to 18% more unit capacitance on the same
 switches lowers the bank's Q at band code 31 by about as much, where the calibrated amplitude is
-already short at slow. The bottom row stays open until the bank's switches are resized with the MIM.
+already short at slow. The switches were then resized with the MIM (note "Span of the bank at a fixed
+Rp").
+
+## Span of the bank at a fixed Rp
+
+The range's span is the ratio of band code 0 at slow, 85 C (VTUNE at 0 V, tail code 0) to band code 31
+at fast, -20 C (VTUNE at VDD, tail code 15). `tune_hi` and `tune_lo` read 63.77 and 59.04 GHz on the
+extraction, a span of 1.080. With the project's 1% top margin both rows need 63.63 / 58.0 = 1.097 in
+those benches. Band code 0 oscillates about 2.3% under its small-signal resonance and band code 31 about
+0.7% under it, so the same rows need a small-signal span of about 1.115.
+
+### Method
+
+Each version was simulated on a copy of the reduced extraction with the units' MIMs, npn13G2 devices and
+base resistors edited in place. For each version the coil was re-centred so that band code 0 at slow,
+85 C resonates at 65.11 GHz on `.ac`, the figure that gives 63.63 GHz in `tune_hi` with the present unit. The span is
+that frequency over the resonance of band code 31 at fast, -20 C. Rp is the real part of the
+differential impedance at the resonance of band code 31 with VTUNE at VDD, from the same deck as
+`core_ac` with the coil's ldiff as a parameter. The unit's C on, C off and Q on come from the circuit
+of `ssap_q` at tt with the same edits. The 2.5 um unit was also drawn in a scratch copy of the layout
+script and extracted, and its resonances and Rp lie within 0.05% of the edited copy, so the copies
+stand for the drawn versions.
+
+### Versions
+
+| MIM, um | npn13G2 Nx, series / shunt | Base resistor length, um | C on / C off, fF | Q on | Coil, pH | Span | Rp at band code 31, slow, -20 C, Ohm | Rp at band code 31, tt, Ohm |
+|---|---|---|---|---|---|---|---|---|
+| 2.3 (present) | 1 / 1 | 1.9 | 8.26 / 4.08 | 16.3 | 26.46 | 1.097 | 107.1 | 128.0 |
+| 2.3 | 1 / 1 | 1.0 | 8.26 / 4.09 | 17.0 | 26.47 | 1.097 | 108.7 | 129.6 |
+| 2.35 | 1 / 1 | 1.0 | 8.62 / 4.17 | 16.3 | 25.98 | 1.104 | 104.8 | 125.3 |
+| 2.4 | 1 / 1 | 1.9 | 8.97 / 4.25 | 15.0 | 25.51 | 1.111 | 99.5 | 119.5 |
+| 2.45 | 1 / 1 | 1.9 | 9.34 / 4.33 | 14.4 | 25.06 | 1.117 | 95.9 | 115.5 |
+| 2.5 | 1 / 1 | 1.9 | 9.71 / 4.41 | 13.9 | 24.62 | 1.124 | 92.5 | 111.5 |
+| 2.5 | 2 / 1 | 1.9 | 9.75 / 5.54 | 24.0 | 22.19 | 1.085 | 113.5 | 134.0 |
+| 2.6 | 2 / 1 | 1.9 | 10.52 / 5.78 | 22.2 | 21.28 | 1.097 | 106.5 | 126.4 |
+| 2.6 | 2 / 1 | 1.0 | 10.53 / 5.78 | 23.3 | 21.28 | 1.097 | 108.2 | 128.1 |
+| 2.7 | 2 / 1 | 1.9 | 11.33 / 6.01 | 20.6 | 20.44 | 1.109 | 100.0 | 119.2 |
+| 2.9 | 2 / 1 | 1.9 | 13.02 / 6.46 | 17.9 | 18.92 | 1.134 | 88.3 | 106.1 |
+| 3.0 | 3 / 1 | 1.9 | 13.94 / 7.73 | 23.5 | 16.51 | 1.112 | 94.8 | 112.9 |
+| 2.6 | 1 / 2 | 1.9 | 10.49 / 5.11 | 14.9 | 22.57 | 1.118 | 91.0 | 109.7 |
+| 2.8 | 2 / 2 | 1.9 | 12.17 / 6.67 | 20.8 | 18.84 | 1.106 | 96.4 | 115.1 |
+
+For a fixed Rp at band code 31 no version gives more span than the present unit. Along the Nx 1 line
+each 0.01 of span costs about 5.4 Ohm (5%) of Rp at slow, -20 C. Nx 2 series devices raise the unit's
+Q, but their off capacitance takes the span back, and at equal span they give the same Rp as Nx 1
+devices within 1 Ohm. Nx 2 shunts and Nx 3 series devices do worse. Base resistors of 1.0 um raise the
+base current from 152 to 254 uA a unit at tt and Rp by only 1.5%, because the saturated devices' own
+series resistance sets most of their loss.
+
+The coil, not the switches, sets this trade. Its Q is fixed at 15, so its share of Rp falls with its
+inductance, and every fF of switched capacitance added for span needs a smaller coil. The 2.35 um unit
+with 1.0 um base resistors keeps the unit's Q at 16.3, yet Rp at band code 31 falls 2.2%, and the 2.7 um
+unit with Nx 2 series devices raises the Q to 20.6 and still loses 6.6%, with the coil at 20.4 pH.
+With the bank's devices made almost lossless (Nx 10), Rp at band code 31 at slow, -20 C rises only to
+170 Ohm, so the bank takes about 37% of the tank's conductance there.
+
+### Drawn 2.5 um unit
+
+The 2.5 um unit was drawn with Nx 1 devices (plates placed on the same centres) in a scratch copy of the
+tree and run with the coil at 24.6 pH, in plain ngspice on the runs' own decks.
+
+| Figure | Present unit, 26.3 pH | 2.5 um unit, 24.6 pH |
+|---|---|---|
+| `tune_hi` at slow, 85 C, GHz | 63.77 | 63.50 |
+| `tune_lo` at fast, -20 C, GHz | 59.04 | 57.53 |
+| Span in the benches | 1.080 | 1.104 |
+| `tune_hi` amplitude at slow, 85 C, V | 0.333 | 0.296 |
+| `tune_lo` amplitude at fast, -20 C, V | 0.948 | 0.803 |
+| Rp at band code 31, slow, -20 C (`.ac`), Ohm | 106.9 | 92.4 |
+
+With the coil at about 24.35 pH both tuning rows would be met. The tank amplitude at tail code 15
+falls 15% with Rp, however, and band code 31 at slow, -20 C already calibrates 24.4% short at the top
+tail code, so the 2.5 um unit would move `amplitude_bottom` past its 25% limit. It was not adopted.
+
+### Inner-node wiring
+
+The extraction puts about 2.7 fF to VSS and 1.9 fF to other nets on each inner node of a unit, against
+about 8 fF of the devices' own. With that wiring removed from a copy, the span at the present coil is
+1.143 and Rp at band code 31 stays at 106.5 Ohm, so this is the lever that widens the span at a fixed
+Rp, at about 0.01 of span per fF taken off each inner node. On the middle unit, node A carries 2.45 fF
+to VSS, 0.74 fF to B (which counts twice in the differential mode), 0.56 fF to the base of Q2 and Q3,
+0.46 fF to TP and 0.21 fF to MID. Three local changes were drawn in a scratch copy of the layout
+script and extracted:
+
+| Change | Inner node to VSS / to other nets, fF |
+|---|---|
+| Present unit | 2.73 / 1.95 |
+| VSS strap on metal 2 along the top of the unit moved 0.1 um away from the inner nodes' metal 3 | 2.71 / 1.95 |
+| Metal 3 straps of A and B at half width (0.2 um) | 2.69 / 1.90 |
+| Substrate ring contacts of the series pair left out | 2.71 / 1.96 |
+
+With the strap moved, band code 0 at slow, 85 C read 65.257 GHz against 65.258 GHz on `.ac`. A narrower
+strap keeps its edges, which carry most of a wire's capacitance in this extraction, so only shorter
+straps, a tighter row of devices and smaller via stacks under the plates would take fF off. Closing the
+row needs about 1.8 fF off each inner node, which needs a new unit floorplan. It was not drawn in this
+pass.
+
+Outside the bank, a copy of the extraction with twice the varactor's PMOS devices gives a span of 1.1015
+at the present coil, with Rp at band code 31 unchanged at 107.1 Ohm, because the varactor's Q is about
+150. A larger varactor swing with its own MIMs, or less fixed capacitance on the unit's inner nodes,
+can widen the span without costing Rp. The unit stays at 2.3 um with Nx 1 devices and 1.9 um base
+resistors, the coil stays at 26.3 pH, and `tune_bottom` stays open.
+
+### Results of the kept bank
+
+These come from `signoff sim` on the extracted core (`core_ac` through the core's configuration).
+
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| `tune_hi`, band code 0, GHz (-20 / 85 C) | 66.64 / 66.19 | 64.35 / 63.77 | 69.08 / 68.72 | at least 63.0 |
+| `tune_lo`, band code 31, GHz (-20 / 85 C) | 56.68 / 56.37 | 54.50 / 54.09 | 59.04 / 58.80 | at most 58.0 |
+| `ssap_q`, C on / C off, fF | 8.26 / 4.08 | 9.01 / 4.46 | 7.49 / 3.71 | |
+| `ssap_q`, Q on / ratio to the NMOS unit | 16.3 / 1.23 | 12.1 / 1.06 | 23.0 / 1.66 | ratio at least 1.2 |
+| `bank_mm`, least step over 10 samples, fF | 3.27 | | | at least 0 |
+| `core_ac`, least overlap, MHz | | 477 | | at least 150 |
+| `cal_lo` at -20 C, amplitude error, tail code | | 24.4% short, 15 | | at most 25% |
 
 ## Extracted core in a transient
 
