@@ -542,7 +542,7 @@ series resistance sets most of their loss.
 
 The coil, not the switches, sets this trade. Its Q is fixed at 15, so its share of Rp falls with its
 inductance, and every fF of switched capacitance added for span needs a smaller coil. The 2.35 um unit
-with 1.0 um base resistors keeps the unit's Q at 16.3, yet Rp at band code 31 falls 2.2%, and the 2.7 um
+with 1.0 um base resistors keeps the unit's Q at 16.3, yet Rp at band code 31 falls 2.1%, and the 2.7 um
 unit with Nx 2 series devices raises the Q to 20.6 and still loses 6.6%, with the coil at 20.4 pH.
 With the bank's devices made almost lossless (Nx 10), Rp at band code 31 at slow, -20 C rises only to
 170 Ohm, so the bank takes about 37% of the tank's conductance there.
