@@ -8,6 +8,10 @@ KOKUM bank_mm: bit and step capacitance of the bank under mismatch
 * a teraohm on every node lets the DC solution with many saturated bank switches converge
 .options rshunt=1e12
 
+* Go straight to gmin stepping. The plain Newton start spends its 100 iterations and fails on
+* every code, and the operating points it then finds are the same.
+.options noopiter
+
 * supply
 vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
