@@ -1,7 +1,7 @@
 KOKUM det_mm: detector and comparator error at the target amplitude
 .include $ROOT/benches/kokum_iref.sp
 .csparam vdd_value={vdd}
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-4
 
 * supply through its bond wire resistance
 vsup vsup 0 {vdd}
@@ -41,10 +41,12 @@ set noaskquit
 * Apply the VBIC qco workaround of the transient benches to every npn13G2 here
 .include $ROOT/build/bench/det_mm_npn.sp
 
-* Settle at the nominal target and read the detector error over the last nanosecond
+* Settle at the nominal target and read the detector error over the last nanosecond. Steps of 1 ps
+* with trapezoidal integration read det_err within 0.2 mV of 0.4 ps with gear, whose damping
+* of the rectified peak costs 1 mV at 0.8 ps.
 echo "det_mm: nominal target"
 let points = 0
-tran 0.4p 2.8n 0 0.4p
+tran 0.4p 2.72n 0 0.9p
 rusage time
 let points = length(time)
 if points < 1000
@@ -63,46 +65,73 @@ if level gt 0.1 and level lt 0.9
   quit 1
 end
 
-* Bisect the VTGT shift that flips the decision, in mV, starting from the nominal decision.
-* A 1 reads the tank at or above target, which a low VTGT gives. The search state is kept in
-* shell variables, since each transient opens a new plot.
-set edge = 64
+* Search the VTGT shift that flips the decision, in mV on a 1 mV grid. A 1 reads the tank at or
+* above target, which a low VTGT gives. The flip lies a few mV below det_err (1.4 to 6.8 mV on
+* seeds 1 to 10 at tt and slow), so the search starts on det_err +-8 mV, cut at the nominal
+* decision's shift of 0 mV. The search state is kept in shell variables, since each transient
+* opens a new plot.
+let first_low = floor(det_err + 0.5) - 8
+let first_high = first_low + 16
+let first_low_known = 0
+let first_high_known = 0
 if level gt 0.5
-  set low = 0
-  set high = $edge
-  set low_known = 1
-  set high_known = 0
+  if first_low lt 0
+    let first_low = 0
+    let first_low_known = 1
+  end
+  if first_high le 0
+    let first_high = 16
+  end
 else
-  set low = -$edge
-  set high = 0
-  set low_known = 0
-  set high_known = 1
+  if first_high gt 0
+    let first_high = 0
+    let first_high_known = 1
+  end
+  if first_low ge 0
+    let first_low = -16
+  end
 end
-set step = 0
-while $step < 7
-  set run = 1
-  if $step < 6
-    let shift = ($low + $high) / 2
+if first_low lt -64
+  let first_low = -64
+end
+if first_high gt 64
+  let first_high = 64
+end
+set low = "$&first_low"
+set high = "$&first_high"
+set low_known = "$&first_low_known"
+set high_known = "$&first_high_known"
+set span = 16
+set nominal = 0
+if level gt 0.5
+  set nominal = 1
+end
+echo "det_mm: search from $low to $high mV"
+
+* Halve the bracket to 1 mV, then try each end that is not known yet. An end that does not flip
+* moves the bracket beyond it by a span that doubles each time, up to 64 mV or to the nominal
+* decision.
+set trial = 0
+while $trial < 24
+  let width = ($high) - ($low)
+  if width gt 1
+    let shift = floor((($low) + ($high)) / 2)
   else
-    set run = 0
+    if $low_known = 1 and $high_known = 1
+      break
+    end
     if $low_known = 0
       let shift = $low
-      set run = 1
-    end
-    if $high_known = 0
+    else
       let shift = $high
-      set run = 1
     end
-  end
-  if $run = 0
-    break
   end
   set shift_mv = "$&shift"
   let target = vdd_value + 0.25 + shift / 1000
   alter vtgts dc = $&target
   echo "det_mm: VTGT shift $shift_mv mV"
   let points = 0
-  tran 0.4p 2.8n 0 0.4p
+  tran 0.4p 2.72n 0 0.9p
   rusage time
   let points = length(time)
   if points < 1000
@@ -111,37 +140,67 @@ while $step < 7
   end
   linearize v(cmp) v(vdd)
   let level = v(cmp)[6750] / v(vdd)[6750]
+  let next = $trial + 1
+  set trial = "$&next"
 
   * A decision still between the rails a cycle after its strobe sits on the trip point
   if level gt 0.1 and level lt 0.9
     echo "det_mm: CMP between the rails at a VTGT shift of $shift_mv mV, taken as the trip point"
     set low = $shift_mv
     set high = $shift_mv
+    set low_known = 1
+    set high_known = 1
     break
   end
-  if $step = 6
-    if level gt 0.5
-      if $shift_mv > 0
-        echo "det_mm: the decision does not flip below +$edge mV"
+
+  if level gt 0.5
+    if $high_known = 0 and ($shift_mv) = ($high)
+      if $shift_mv > 63
+        echo "det_mm: the decision does not flip below +64 mV"
         quit 1
       end
-    else
-      if $shift_mv < 0
-        echo "det_mm: the decision does not flip above -$edge mV"
-        quit 1
+      let next = $shift_mv + $span
+      if next gt 64
+        let next = 64
       end
+      if $nominal = 0 and next ge 0
+        let next = 0
+        set high_known = 1
+      end
+      set high = "$&next"
+      let next = 2 * $span
+      set span = "$&next"
     end
+    set low = $shift_mv
+    set low_known = 1
   else
-    if level gt 0.5
-      set low = $shift_mv
-      set low_known = 1
-    else
-      set high = $shift_mv
-      set high_known = 1
+    if $low_known = 0 and ($shift_mv) = ($low)
+      if $shift_mv < -63
+        echo "det_mm: the decision does not flip above -64 mV"
+        quit 1
+      end
+      let next = $shift_mv - $span
+      if next lt -64
+        let next = -64
+      end
+      if $nominal = 1 and next le 0
+        let next = 0
+        set low_known = 1
+      end
+      set low = "$&next"
+      let next = 2 * $span
+      set span = "$&next"
     end
+    set high = $shift_mv
+    set high_known = 1
   end
-  let next = $step + 1
-  set step = "$&next"
+end
+
+* Refuse a search that ran out of trials
+let width = ($high) - ($low)
+if width gt 1 or $low_known = 0 or $high_known = 0
+  echo "det_mm: the search did not close on the trip point"
+  quit 1
 end
 
 * Report the error at the detector's output; positive reads the tank low, so the loop settles high
