@@ -42,7 +42,11 @@ while step <= 8
   let vn = cm_value - trial / 2
   alter vip dc = $&vp
   alter vin dc = $&vn
-  tran 1p 3n
+
+  * Let the step grow to 5 ps while the inputs and the latch are still, since the step control
+  * still takes the strobe edges and the decisions finely. At 10 ps one decision near the trip
+  * point moved.
+  tran 1p 3n 0 5p
 
   * Read CMP just before the third strobe, after two decisions on the same input
   let level = v(cmp)[length(v(cmp)) - 1] / v(vdd)[length(v(vdd)) - 1]

@@ -41,9 +41,10 @@ set noaskquit
 * Apply the VBIC qco workaround of the transient benches to every npn13G2 here
 .include $ROOT/build/bench/det_mm_npn.sp
 
-* Settle at the nominal target and read the detector error over the last nanosecond. Steps of 1 ps
-* with trapezoidal integration read det_err within 0.2 mV of 0.4 ps with gear, whose damping
-* of the rectified peak costs 1 mV at 0.8 ps.
+* Settle at the nominal target and read the detector error over the last nanosecond. The rectified
+* peak reads low by a bias that grows as the square of the step, about 0.35 mV with 0.9 ps
+* trapezoidal steps as with 0.4 ps gear steps, at less than half the time points. Gear at 0.8 ps
+* reads 1.3 mV low.
 echo "det_mm: nominal target"
 let points = 0
 tran 0.4p 2.72n 0 0.9p
