@@ -67,9 +67,9 @@ if level gt 0.1 and level lt 0.9
 end
 
 * Search the VTGT shift that flips the decision, in mV on a 1 mV grid. A 1 reads the tank at or
-* above target, which a low VTGT gives. The flip lies a few mV below det_err (1.4 to 6.8 mV on
-* seeds 1 to 10 at tt and slow), so the search starts on det_err +-8 mV, cut at the nominal
-* decision's shift of 0 mV. The search state is kept in shell variables, since each transient
+* above target, which a low VTGT gives. The flip lies within 7 mV of det_err (seeds 1 to 10 at
+* every corner), so the search starts on det_err +-8 mV, cut at the nominal decision's shift of
+* 0 mV. The search state is kept in shell variables, since each transient
 * opens a new plot.
 let first_low = floor(det_err + 0.5) - 8
 let first_high = first_low + 16

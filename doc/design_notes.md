@@ -669,3 +669,124 @@ The detector's own followers leave a 3 sigma of 8.8 to 11.2 mV over the ten seed
 replica, so `det_mm` stays open at about 11 to 12 mV. Two Nx 1 followers are the least tank load.
 Meeting 10 mV needs more follower instances on TP and TN (about 5 fF on each node for a second pair)
 or a trim.
+
+## Run time of the mismatch benches
+
+The mismatch benches run ten seeds at each of three corners, so the cost of one sample counts thirty
+times. In the clean-clone run of 2026-12-21 they took about 78 of the 280 CPU minutes, 54 of them in
+`det_mm`. All three were cut without changing their method or their circuit. Every figure was then
+checked against the previous bench on seeds 1 to 10 at tt and slow, with both versions run through
+`signoff sim` on the same machine.
+
+### det_mm
+
+With `rusage all`, one 2.8 ns transient at 0.4 ps gear steps (seed 1, tt) took 7044 time points, 22147
+iterations and no rejected step in 17.8 s, 15.2 s of it in device loading. The run time was therefore
+set by the largest step and by the seven transients of a sample, the nominal one and six halvings of
+the VTGT shift from +-64 mV.
+
+The tank signal is an ideal 60 GHz source, but the detector rectifies its peak, so det_err_mv reads
+low by an error that grows as the square of the step. On the nominal transient of seed 1 at tt:
+
+| Method, largest step | Time points in 2.8 ns | det_err_mv | Time |
+|---|---|---|---|
+| gear, 0.4 ps (previous) | 7044 | -1.824 | 17.8 s |
+| gear, 0.8 ps | 3545 | -2.825 | 10.0 s |
+| gear, 1 ps | 2845 | -3.607 | 8.2 s |
+| trap, 0.8 ps | 3545 | -1.786 | 9.7 s |
+| trap, 1 ps | 2845 | -1.944 | 8.1 s |
+
+Both methods extrapolate to about -1.49 mV at a zero step, so gear at 0.4 ps reads 0.33 mV low and
+trapezoidal steps of 0.9 ps read about as low. The bench now uses `method=trap` with 0.9 ps steps,
+which take 3059 time points in 2.72 ns.
+
+The hold charges within about half a nanosecond, but over the period before the strobe at 0.75 ns VDET
+minus VREP read 0.75 mV above the same period before 1.75 ns (-1.46 against -2.21 mV, seed 1, tt).
+Every trial therefore still strobes at 1.75 ns and reads CMP at 2.7 ns, where the logic captures it.
+Only the 80 ps after that read were dropped, so a transient now ends at 2.72 ns.
+
+The trip point lay 1.4 to 6.8 mV below det_err_mv on the previous bench at tt and slow, and at fast
+from 0.03 mV above to 5.6 mV below it on the new one. The search now starts on det_err_mv +-8 mV, cut
+at 0 mV where the nominal transient has already decided, and halves on the same 1 mV grid. An end of
+the bracket that no trial has decided is tried last. If it does not flip, the bracket moves beyond it
+by a span that doubles each time, up to +-64 mV as before. With decisions that are monotonic in the
+shift, the search ends on the same 1 mV bracket as the old one. A sample took 2 to 4 trials (mean 3.2
+at tt and at slow, 3.3 at fast) in place of 6.
+
+| Seed | tt, det_err_mv before / after | tt, trip_err_mv before / after | slow, det_err_mv before / after | slow, trip_err_mv before / after |
+|---|---|---|---|---|
+| 1 | -1.824 / -1.859 | 3.5 / 3.5 | -3.984 / -4.017 | 6.5 / 6.5 |
+| 2 | -5.287 / -5.322 | 8.5 / 8.5 | -7.109 / -7.141 | 10.5 / 10.5 |
+| 3 | -0.099 / -0.136 | 1.5 / 1.5 | -2.284 / -2.319 | 5.5 / 5.5 |
+| 4 | -3.552 / -3.588 | 9.5 / 9.5 | -4.997 / -5.030 | 11.5 / 11.5 |
+| 5 | 2.828 / 2.791 | -0.5 / -0.5 | 0.213 / 0.177 | 3.5 / 3.5 |
+| 6 | 5.566 / 5.528 | -0.5 / -0.5 | 2.877 / 2.839 | 2.5 / 2.5 |
+| 7 | 2.425 / 2.388 | 0.5 / 0.5 | -0.475 / -0.510 | 3.5 / 3.5 |
+| 8 | 4.376 / 4.339 | -0.5 / -0.5 | 1.753 / 1.717 | 2.5 / 2.5 |
+| 9 | 0.725 / 0.689 | 5.5 / 5.5 | -1.886 / -1.923 | 8.5 / 8.5 |
+| 10 | -0.503 / -0.539 | 6.5 / 6.5 | -2.713 / -2.748 | 9.5 / 9.5 |
+
+det_err_mv moved by -0.032 to -0.038 mV on every seed, against a tolerance of 0.3 mV, and every
+trip_err_mv is unchanged. A sample took 29 to 42 s at tt and 20 to 35 s at slow, against 117 to 132 s
+and 111 to 136 s before.
+
+Trapezoidal steps of 1 ps were tried first. They read det_err_mv 0.12 mV below the previous bench, and
+seed 3 at tt moved its trip point by one grid step (1.5 to 2.5 mV). Its flip lies between -2.2 and
+-1.8 mV with either method, and at exactly -2 mV gear at 0.4 ps read 1 where trapezoidal steps of 1 ps
+read 0. That step alone moved the tt 3 sigma of `det_cmp` from 15.01 to 14.99 mV, so 1 ps was dropped
+for 0.9 ps, which reads 1 there as before.
+
+### cmp_mm
+
+Each of the eight trials ran 3 ns at steps of at most 1 ps, though the inputs and the latch are still
+between strobes. Letting the step grow to 5 ps cut seed 1 at tt from 28.6 to 7.7 CPU seconds in plain
+ngspice, and the step control still takes the strobe edges and the decisions finely. At 10 ps (5.2 s)
+the decision of seed 1 at slow at -0.75 mV moved, which shifted its offset by one 0.25 mV step, so the
+bench uses 5 ps.
+
+| Seed | tt, offset_mv before / after | slow, offset_mv before / after |
+|---|---|---|
+| 1 | -1.375 / -1.375 | -0.625 / -0.625 |
+| 2 | 2.375 / 2.375 | 3.125 / 3.125 |
+| 3 | 1.875 / 1.875 | 1.375 / 1.375 |
+| 4 | -3.125 / -3.125 | -2.625 / -2.625 |
+| 5 | 1.375 / 1.375 | 0.625 / 0.625 |
+| 6 | 0.375 / 0.375 | 0.125 / 0.125 |
+| 7 | 0.375 / 0.375 | 0.375 / 0.375 |
+| 8 | -4.125 / -4.125 | -4.875 / -4.875 |
+| 9 | 5.375 / 5.375 | 4.375 / 4.375 |
+| 10 | -0.875 / -0.875 | -0.875 / -0.875 |
+
+### bank_mm
+
+Every one of the 64 operating points first spent the 100 iterations of the plain Newton start, failed,
+and then converged by gmin stepping. With `.options noopiter` the bench goes straight to gmin
+stepping: seed 1 at tt took 10139 iterations and 25.0 s in place of 16432 and 35.8 s. A larger gmin
+factor (100) took 11868 iterations. All eleven printed figures, and the 64 capacitances behind them,
+came out identical to the printed digits on every seed at tt and slow, so well within 0.5%. Four of
+the figures are listed here, the same before and after.
+
+| Seed | tt, bit0_ff | tt, bit4_ff | tt, step_min_ff | tt, step_max_ff | slow, bit0_ff | slow, bit4_ff | slow, step_min_ff | slow, step_max_ff |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 4.290 | 66.673 | 3.505 | 4.522 | 4.676 | 72.742 | 3.836 | 4.927 |
+| 2 | 4.114 | 67.040 | 4.113 | 5.002 | 4.489 | 73.137 | 4.488 | 5.440 |
+| 3 | 4.164 | 66.313 | 3.267 | 4.658 | 4.542 | 72.357 | 3.582 | 5.072 |
+| 4 | 4.147 | 67.353 | 3.911 | 4.581 | 4.525 | 73.470 | 4.272 | 4.990 |
+| 5 | 4.331 | 66.619 | 3.383 | 4.331 | 4.722 | 72.687 | 3.710 | 4.722 |
+| 6 | 4.240 | 66.741 | 3.775 | 5.078 | 4.625 | 72.817 | 4.126 | 5.522 |
+| 7 | 4.177 | 66.866 | 3.831 | 4.287 | 4.557 | 72.951 | 4.184 | 4.676 |
+| 8 | 4.096 | 67.023 | 3.918 | 4.487 | 4.470 | 73.118 | 4.278 | 4.889 |
+| 9 | 4.237 | 67.268 | 3.685 | 4.403 | 4.622 | 73.380 | 4.033 | 4.797 |
+| 10 | 4.297 | 67.652 | 3.464 | 4.703 | 4.685 | 73.789 | 3.795 | 5.120 |
+
+### Fast corner
+
+The old benches were not rerun at fast. There the new ones give the figures of the README's
+clean-clone run to its last digit: mean - 3 sigma / mean + 3 sigma of -12.4 / 10.9 mV for `det_mm` and
+-8.9 / 16.1 mV for `det_cmp`, 9.8 mV for `cmp_offset` and a least step of 2.95 fF for `bank_step`.
+
+### Totals
+
+For tt and slow together, the three benches took 18.1 CPU minutes through `signoff sim`, one sample at
+a time, against 60.8 before on the same shared machine: `det_mm` 10.8 against 41.4, `cmp_mm` 2.2
+against 10.0 and `bank_mm` 5.2 against 9.5.

@@ -15,9 +15,9 @@ print no time are given from `signoff sim` alone.
 | cal_hi | 30.7 ns | 16.5 min | 20.0 min | 18.4 min | over 12 minutes |
 | cal_lo | 30.7 ns | 15.5 min | 17.7 min | 16.6 min | over 12 minutes |
 | dac_settle, -20 / 85 C | 40 ns and 5 operating points | 13.8 / 17.9 s | 10.2 / 10.9 s | 11.6 / 14.5 s | Sparse solver |
-| det_mm, one sample | 7 runs of 2.8 ns | 97 to 124 s | 97 to 124 s | 97 to 124 s | 10 samples a corner, 54 minutes in all |
-| cmp_mm, one sample | binary search | about 23 s | about 23 s | about 23 s | from `signoff sim`; 10 samples a corner |
-| bank_mm, one sample | 64 `.ac` points | about 25 s | about 25 s | about 25 s | from `signoff sim`; 10 samples a corner |
+| det_mm, one sample | 3 to 5 runs of 2.72 ns | 29 to 42 s | 20 to 35 s | 20 to 37 s | from `signoff sim` alone; 10 samples a corner |
+| cmp_mm, one sample | 8 runs of 3 ns | 6.3 s | 6.6 s | 5.8 s | from `signoff sim` alone; 10 samples a corner |
+| bank_mm, one sample | 64 `.ac` points | 22 s | 9.1 s | 26 s | from `signoff sim` alone; 10 samples a corner |
 | ssap_q, cmp_alt, pn, bank_dc | `.ac`, 10 cycles, `.noise` | under 1 min each | | | from `signoff sim`; pn on Sparse |
 | core_ac, Magic's extraction | 64 operating points and `.ac` sweeps | 10.0 min | 10.7 min | 11.2 min | |
 
@@ -26,6 +26,16 @@ configuration, whose own spec group took 701 s. The whole `.ci/run` took 38 minu
 280 CPU minutes (`time` of `bash .ci/run`), past the aim of 200 CPU minutes for the whole run and of
 30 minutes on 8 cores. The calibrating runs are long because a search takes 21 cycles with the
 1.0 ns output budget and the extracted core costs about a quarter more than the schematic did (`osc`
-at tt took 11.2 minutes in the clean-clone run before the move),
-and `det_mm` because each of its ten samples a corner runs seven transients of the detector with its
-sixteen replica followers. Both stay on the open list as `run-time`.
+at tt took 11.2 minutes in the clean-clone run before the move). They stay on the open list as
+`run-time`.
+
+The mismatch benches took about 78 of the 280 CPU minutes in that run, 54 of them in `det_mm`. Their
+rows above come from `signoff sim` alone, outside `.ci/run`, with one sample at a time (`-j 1`) on the
+machine shared with other runs (a load of 4 to 6 on 8 cores), at times beside one other such command.
+`det_mm` gives the closing line of each sample, and `cmp_mm` and `bank_mm`, which print no time, the
+user time of the command over its ten samples. A sample of `det_mm` costs about 8 s for each of its
+transients, so seeds 1 and 2 at tt, with three and four trials, took 32.8 and 39.5 s with no other
+simulation of this project running. Measured the same way, the old benches took 111 to 136 s a sample for `det_mm`, 32 and 28 s for
+`cmp_mm` and 37 and 20 s for `bank_mm` at tt and slow. The design notes (Run time of the mismatch
+benches) give the changes and their check against the old figures. The thirty samples of each bench
+now take 15.9 CPU minutes for `det_mm`, 3.1 for `cmp_mm` and 9.6 for `bank_mm`, 28.6 in all.
