@@ -37,6 +37,10 @@ clon nn 0 30f
 
 * a teraohm on every node lets the DC solution with many saturated bank switches converge
 .options rshunt=1e12
+
+* Go straight to gmin stepping. The plain Newton start spends its 100 iterations and fails on
+* most codes, and the operating points it then finds are the same.
+.options noopiter
 itest tn tp dc 0 ac 1
 
 .control

@@ -949,3 +949,11 @@ clean-clone run to its last digit: mean - 3 sigma / mean + 3 sigma of -12.4 / 10
 For tt and slow together, the three benches took 18.1 CPU minutes through `signoff sim`, one sample at
 a time, against 60.8 before on the same shared machine: `det_mm` 10.8 against 41.4, `cmp_mm` 2.2
 against 10.0 and `bank_mm` 5.2 against 9.5.
+
+## Operating points of core_ac
+
+`core_ac` solves 64 operating points of the extracted core, one for each band code at each VTUNE
+end, and the plain Newton start failed on them before gmin stepping found the point, as it did in
+`bank_mm`. With `noopiter` the run goes straight to gmin stepping: at slow it read the same least
+overlap of 476.84 MHz in 391 s of analysis, against 500 s before (`signoff sim`, 2026-12-21).
+
