@@ -109,7 +109,7 @@ layout-png: build/gds/kokum_core.gds
 
 # Run the whole oscillator at typical
 main: all
-	@echo "main: the whole oscillator at tt calibrates band code 15 (osc) on the extracted core, about 20 CPU minutes with no output until it ends"
+	@echo "main: the whole oscillator at tt calibrates band code 15 (osc) on the extracted core, about 12 to 15 CPU minutes with no output until it ends"
 	signoff sim signoff/kokum.toml osc --corner tt
 
 # Run the project's own tests
@@ -147,7 +147,7 @@ crossings: all
 	@echo "crossings: 7 benches at 5 crossings, about 40 CPU minutes"
 	signoff run sweeps/crossings.toml
 
-# Map the tank amplitude against tail current at band codes 0, 15 and 31, outside CI (about 60 CPU minutes)
+# Map the tank amplitude against tail current at band codes 0, 15 and 31, outside CI (about 75 CPU minutes)
 amp-map: all
 	@echo "amp-map: 18 runs of about 3 CPU minutes"
 	signoff sim sweeps/amp_map.toml amp_map --corner tt,slow,fast --at band=0,15,31 --at temp=-20,85

@@ -130,8 +130,10 @@ on 2026-12-21.
      - NBIAS is driven from about 30 Ohm by a gated diode while EN is high, and the bits are steered
        between E and a dummy node, and the bit drivers make before they break. The error at a strobe
        0.5 ns after its code lands fell from 48 to 87% to 0.8 to 1.6% at tt and 1.7 to 2.7% at slow and
-       fast. The rest comes from VB's 1 kOhm, 10 pF source, which settles in about 20 ns after the pair's
-       base current changes (open).
+       fast. With four-cycle trials a code is judged 1.5 ns after it lands, and the worst error is 0.5 to
+       1.0% at fast, 0.8 and 1.6% at tt and 0.9 and 2.3% at slow, at -20 and 85 C. The rest comes from
+       VB's 1 kOhm, 10 pF source, which settles in about 20 ns after the pair's base current changes
+       (open).
      - ``dac_settle`` at every corner and both temperature ends; NBIAS printed at every strobe by
        ``osc``, ``cal_hi`` and ``cal_lo``.
    * - R13

@@ -327,6 +327,12 @@ first strobe and 33 mV above it at the strobe of code 1111, which read 2.35% and
 VB source made stiff in a trial run, the floor at slow, 85 C fell to about 0.3%. It stays on the open
 list with the figures of "Bit switches at a code change".
 
+With four-cycle trials each code is judged 1.5 ns after it lands, and `dac_settle` follows that
+timing. The worst strobe then read 0.81 and 1.63% high at tt, 0.91 and 2.33% at slow, and 0.48 and
+0.98% at fast, at -20 and 85 C (`signoff sim`, 2026-12-21). The first trial's strobe, 3.5 ns after
+EN, and the strobe of code 1111 are still the worst ones, because VB's 20 ns recovery has barely
+started by then.
+
 ## Bit switches at a code change
 
 The first `dac_settle` with the strobe 0.5 ns after a code lands read 5.42% low at slow, -20 C, on
