@@ -198,5 +198,8 @@ on 2026-12-21.
    * - R22
      - The calibrating runs took 18 to 21 CPU minutes.
      - moderate
-     - The calibrating runs use 1 ps steps and save only the nodes they measure.
+     - The calibrating runs save only the nodes they measure, draw the tank noise only around each
+       start-up and take steps of up to 1.25 ps. With four-cycle trials (R13) they simulate 32.5 and
+       35.7 ns and printed 13 to 20 minutes each in the clean-clone run, where the whole run took 225
+       CPU minutes, against 12 and 200 (open).
      - The run-time table from the clean-clone run.

@@ -35,19 +35,19 @@ buffers the tank into a mixer's LO port. The supply is 1.2 V +-5% from -20 to 85
 |---|---|---|---|---|---|
 | Band code 0, VTUNE 0 V, tail code 0, GHz (-20 / 85 C) | 66.64 / 66.19 | 64.34 / 63.77 | 69.08 / 68.72 | at least 63.0 | tune_hi |
 | Band code 31, VTUNE at VDD, tail code 15, GHz (-20 / 85 C) | 56.68 / 56.37 | 54.50 / 54.09 | **59.04 / 58.80** | at most 58.0 | tune_lo |
-| Tank amplitude error after calibration, 60 GHz band, % | 24.6 | 4.6 | 8.7 | at most 25 | osc |
-| Calibrated tail code, 60 GHz band | 3 | 14 | 1 | | osc |
-| Supply power at the calibrated code, mW | 24.03 | 19.41 | 30.37 | at most 30 (tt) | osc |
-| Comparator decision at the calibrated code / the code below | **0** / 0 | 1 / **1** | **0** / 0 | 1 / 0 | osc |
-| Start-up on the stored code, band code 0 / 31, ns | 1.56 / 1.35 | 1.79 / 1.92 | 1.18 / 1.28 | at most 3.0 (slow) | cal_hi / cal_lo |
-| Largest npn13G2 collector-emitter voltage, band code 0 / 31, V | 1.14 / 1.18 | 1.01 / 1.04 | 1.31 / 1.20 | at most 1.5 (fast) | cal_hi / cal_lo |
-| LO swing into the LO load, band code 0 / 31, mV | 474 / 550 | 372 / 393 | 564 / 520 | at least 300 | cal_hi / cal_lo |
-| Amplitude error after calibration, band code 0 / 31, % | 4.3 (`over`) / 7.9 | 15.8 / 24.4 (`short`) | 22.4 (`over`) / 14.3 | at most 25 | cal_hi / cal_lo |
-| Tail current error at a strobe, worst, % (-20 / 85 C) | 0.81 / **1.63** | **1.97 / 2.55** | **1.67 / 2.68** | at most 1 | dac_settle |
+| Tank amplitude error after calibration, 60 GHz band, % | 3.0 | 0.4 | 3.8 | at most 25 | osc |
+| Calibrated tail code, 60 GHz band | 6 | 12 | 2 | | osc |
+| Supply power at the calibrated code, mW | 24.41 | 19.53 | 30.59 | at most 30 (tt) | osc |
+| Comparator decision at the calibrated code / the code below | 1 / 0 | 1 / 0 | 1 / 0 | 1 / 0 | osc |
+| Start-up on the stored code, band code 0 / 31, ns | 1.37 / 1.46 | 1.76 / 1.97 | 1.16 / 1.22 | at most 3.0 (slow) | cal_hi / cal_lo |
+| Largest npn13G2 collector-emitter voltage, band code 0 / 31, V | 1.14 / 1.16 | 1.00 / 1.04 | 1.31 / 1.24 | at most 1.5 (fast) | cal_hi / cal_lo |
+| LO swing into the LO load, band code 0 / 31, mV | 475 / 529 | 360 / 395 | 566 / 570 | at least 300 | cal_hi / cal_lo |
+| Amplitude error after calibration, band code 0 / 31, % | 3.6 (`over`) / 1.8 | 21.7 / 23.7 (`short`) | 24.2 (`over`) / 1.5 | at most 25 | cal_hi / cal_lo |
+| Tail current error at a strobe, worst, % (-20 / 85 C) | 0.81 / **1.63** | 0.91 / **2.33** | 0.48 / 0.98 | at most 1 | dac_settle |
 | Comparator decision time at 5 mV, ps | 256 | 398 | 206 | at most 400 | cmp_alt |
 | Comparator errors on alternating +5 and -5 mV, of 10 | 0 | 0 | 0 | 0 | cmp_alt |
 | Comparator offset, mean - 3 sigma / mean + 3 sigma, 10 samples, mV | -8.1 / 8.5 | -7.8 / 8.0 | -8.6 / 9.8 | within 10 | cmp_mm |
-| Detector minus replica, mean - 3 sigma / mean + 3 sigma, 10 samples, mV | -9.9 / **10.8** | **-11.1** / 7.3 | **-12.4 / 10.9** | within 10 | det_mm |
+| Detector minus replica, mean - 3 sigma / mean + 3 sigma, 10 samples, mV | -9.9 / **10.7** | **-11.1** / 7.3 | **-12.4 / 10.9** | within 10 | det_mm |
 | Detector and comparator trip point, mean - 3 sigma / mean + 3 sigma, mV | -8.2 / **15.01** | -3.8 / **16.6** | -8.9 / **16.1** | within 15 | det_mm |
 | Least bank step between adjacent codes over 10 samples, fF | 3.27 | 3.58 | 2.95 | at least 0 | bank_mm |
 | SSAP unit, on-state Q ratio to an NMOS unit | 1.23 | 1.06 | 1.66 | at least 1.2 (stretch) | ssap_q |
@@ -58,18 +58,16 @@ Bold figures miss their limit and stand on the open list. Every bench that holds
 its extraction (capacitance only, with the MOS fingers merged, see Simulation notes), with the drawn
 wiring inductance and the schematic detector, comparator and buffer. The block benches (`dac_settle`,
 `cmp_alt`, `cmp_mm`, `det_mm`, `bank_mm`, `ssap_q`) simulate their schematic cells. Each figure is from
-the clean-clone run of `.ci/run` on 2026-12-21 (`signoff run`, SIGNOFF OPEN for the IP and SIGNOFF
-PASS for the core). The calibrating runs' 1.25 ps step reads their frequencies about 1.5% low, and the
+the clean-clone run of `.ci/run` on commit a796a74, 2026-12-21 (`signoff run`, SIGNOFF OPEN for the IP
+and SIGNOFF PASS for the core). The calibrating runs' 1.25 ps step reads their frequencies about 1.5% low, and the
 tuning benches' 0.75 ps step reads about 0.8% low (see [the design notes](doc/design_notes.md)). The
 drawn core is 361 by 304 um (109,830 um2), clean in DRC and matched in LVS.
 
 The tuning range misses 58 GHz at band code 31 at fast, because the drawn tank's fixed capacitance
-narrows the bank's span (design notes, "Varactor gate bias and the bottom of the range"). On the
-extraction a calibration trial is judged before the tank amplitude has followed a step down, so the
-comparator reads 0 at the calibrated code at tt and fast (design notes, "Trial decisions on the
-extracted core"). The DAC settles to within 1% only at tt, -20 C, and the detector's follower mismatch
-takes the detector and comparator past their budgets. These, with every part not built yet, are
-listed in `signoff/pending`.
+and the coil's fixed Q leave the bank no span to gain at a fixed Rp (design notes, "Span of the bank
+at a fixed Rp"). The DAC settles to within 1% by each strobe except at 85 C at tt and slow, where VB
+is still recovering, and the detector's follower mismatch takes the detector and comparator past
+their budgets. These, with every part not built yet, are listed in `signoff/pending`.
 
 ## Getting started
 
@@ -88,9 +86,10 @@ To run the tests, as CI does (`.ci/run` calls this after installing its packages
     make test
 
 `make test` runs the calibration logic's testbench in Icarus, the tests of the Leeson estimate, of
-the npn13G2 lister and of the extraction's reduction, then `signoff run` on each configuration in `signoff/`, and prints
+the npn13G2 lister, of the extraction's reduction and of the tank noise source, then `signoff run` on
+each configuration in `signoff/`, and prints
 `signoff/pending`. `make crossings` and `make amp-map` run the longer sweeps outside CI. The clean-clone
-run on 2026-12-21 took 38 minutes on 8 cores and 280 CPU minutes.
+run on 2026-12-21 took 35 minutes on 8 cores and 225 CPU minutes.
 
 ## Design
 
@@ -100,10 +99,10 @@ run on 2026-12-21 took 38 minutes on 8 cores and 280 CPU minutes.
 | `spice/` | levels above, hand-written: kokum_bank, kokum_core, kokum_coil, kokum, the logic's d_cosim wrapper, and the bench's LO load |
 | `rtl/kokum_cal.sv` | the calibration logic |
 | `layout/` | the core's Magic script (`make layout`), its PCell generator, the extraction's reduction for the benches and the picture script (`make layout-png`) |
-| `benches/` | ngspice benches and the Leeson script |
+| `benches/` | ngspice benches, the Leeson script, the npn13G2 lister and the tank noise source |
 | `signoff/` | the sign-off configurations (the IP, and the drawn core), the locked limits and the open list |
 | `sweeps/` | configurations run by make targets outside CI: the crossings of the ranges and the amplitude map |
-| `tests/` | the logic's testbench, the Leeson, npn list and extraction tests with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | the logic's testbench, the Leeson, npn list, extraction and tank noise tests with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | [design notes](doc/design_notes.md), [design review](doc/design_review.rst), [amplitude map](doc/amplitude.md), [crossings](doc/crossings.md), [run times](doc/runtime.md), the core's layout picture |
 
 ### Pins
@@ -147,7 +146,10 @@ DC or AC figure moves. The lists of `altermod` lines, saved nodes and collector-
 measures are generated at build time from the simulated netlist by `benches/npn_list.tcl`, and each
 transient run checks the npn13G2 devices of its own netlist against its `qco` lines afterwards and
 fails on a difference. The bank's Q and capacitance are judged by `.ac` with the kit's model
-unchanged. See the design notes for the evidence.
+unchanged. Every transient bench kicks the tank's start-up with 3 uA rms of thermal noise drawn every
+5 ps. The calibrating runs draw it only around each start-up, from a source written at build time by
+`benches/tank_noise.tcl` with a fixed seed, because a `trrandom` source sets a breakpoint at every draw
+and cost a fifth of their run time. See the design notes for the evidence.
 
 The core is drawn (`layout/kokum_core.tcl`), clean in the kit's DRC deck and matched in LVS, and
 `signoff/kokum_core.toml` judges it with Magic's extraction. Every bench in `signoff/kokum.toml` that
