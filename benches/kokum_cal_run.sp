@@ -22,7 +22,9 @@ renable enables enable 1k
 .csparam cycle={cycle}
 .csparam vtarget=0.5
 * A search ends about 26 ns into the run (30.2 ns with the code below confirmed). A restart
-* on the stored code follows at about 32 ns.
+* on the stored code follows at about 32 ns. Steps of up to 1.25 ps with a 1 nA abstol and a
+* 10 uV vntol cut a run by a fifth; against 1 ps and the defaults osc at tt calibrates the same
+* code and reads its amplitude 0.15% lower.
 .options method=trap reltol=1e-3 abstol=1e-9 vntol=1e-5
 .tran 1.25p {32.5n+3.2n*cycle}
 
