@@ -726,6 +726,15 @@ step. `tune_hi` at slow, 85 C read 63.77 GHz with `trrandom`, 63.57 GHz with the
 over the whole run and 63.51 GHz with it only up to 2 ns (`signoff sim`, 2026-12-21). That scatter
 of 0.4% sits on top of the 0.76% by which 0.75 ps steps read low (design review, R15).
 
+## Tuning window after start-up
+
+The tuning benches read 20 cycles from 2.4 ns after EN. To check that the drawn core with its DAC
+drivers has started by then, the decks of `tune_hi` at slow, 85 C and `tune_lo` at fast, -20 C were
+run to 4.2 ns and read again from 3.6 ns (plain ngspice on the runs' own decks, 2026-12-21). Band code
+0 read 63.774 and 63.788 GHz, while its swing still fell from 0.333 to 0.297 V, and band code 31 read
+59.037 and 59.036 GHz at 0.95 V. The frequency at 2.4 ns is therefore within 0.02% of the later one,
+and at band code 0 on the low side.
+
 ## Detector hold after a step down
 
 With the faster StrongARM, `osc` at tt calibrated the 60 GHz band to tail code 1 instead of 3, and the
