@@ -5,6 +5,9 @@
 
 .include $ROOT/benches/kokum_fixture.sp
 .include $ROOT/spice/kokum_cal.sp
+
+* tank noise around the search's EN at 4.23 ns and the restart at 32.23 ns; its windows are set
+* in the Makefile and must move with the timing below
 .include $ROOT/build/bench/tank_noise_search.sp
 
 * logic, its reset and requests
