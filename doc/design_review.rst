@@ -3,9 +3,9 @@ KOKUM design review
 
 The plan was reviewed before any circuit was designed, by hand calculation from the specification,
 the locked limits and the kit's device models (R1 to R10), again later on the plan alone (1 to 3), and
-a second time after the first whole circuit had run at typical (R11 to R22), and a third time on the
+a second time after the first whole circuit had run at typical (R11 to R22), a third time on the
 drawn and extracted core, by reading its netlists, benches, layout script and notes and by runs of its
-decks with one change each (R23 to R31).
+decks with one change each (R23 to R31), and once more on the comparator's timing figures (R32).
 Each row gives the failing case, its severity, the fix now in the design or the reason for none, and
 the bench or run that covers it. Benches are run with ``signoff sim signoff/kokum.toml BENCH --corner
 CORNER``. Figures of R1 to R10 and 1 to 3 are from the schematic on 2026-12-20, and those of R11 to R22
@@ -143,12 +143,12 @@ and the README's results table gives the clean-clone run's.
      - Routed logic cannot meet the 0.48 ns output delay that the transistor runs assumed.
      - serious
      - Every transistor run gives the logic's outputs the flow's budget of 1.0 ns. On the extracted
-       core the tank's amplitude and the comparator's level shifters take about 1.3 ns to follow a new
-       code, so a trial takes four cycles: the code lands 1.0 ns after its falling edge, the second
-       strobe after it judges it 1.5 ns later, and CMP is captured on the rising edge after that
-       strobe, with about 0.6 ns of setup.
+       core the tank's amplitude and the comparator's input take about 2.2 ns to follow a new code, so
+       a trial takes five cycles: the code lands 1.0 ns after its falling edge, the third strobe after
+       it judges it 2.5 ns later, and the comparator's latch holds that decision until the rising edge
+       after the strobe, where CMP is captured.
      - ``osc``, ``cal_hi`` and ``cal_lo`` with the delayed outputs; the logic's testbench with 1 ns
-       output delay, 1.2 ns of settling after a code lands and a 0.4 ns comparator.
+       output delay, 2.2 ns of settling after a code lands and CMP 0.95 ns after its strobe.
    * - R14
      - The wiring inductance between coil and bank takes the top margin, and a capacitance-only
        extraction does not see it.
@@ -165,8 +165,9 @@ and the README's results table gives the clean-clone run's.
    * - R16
      - A StrongARM cannot decide after CLK falls.
      - moderate
-     - The StrongARM, with a resistively loaded preamplifier ahead of it for offset, decides within
-       398.5 ps at slow, -20 C and 5 mV, measured inside the cell.
+     - The StrongARM, with a resistively loaded preamplifier ahead of it for offset, splits its
+       outputs by half VDD within 398.5 ps of CLK at slow, -20 C and 5 mV, measured inside the cell
+       and not at CMP.
      - ``cmp_alt`` decision time at every corner and both temperature ends (row
        ``comparator_decision_time``).
    * - R17
@@ -279,3 +280,9 @@ and the README's results table gives the clean-clone run's.
        at which the kit's model warns even with the 1.25 ps sampling error, and the design notes give
        the argument and its limits.
      - ``vce_search_v`` of ``cal_hi`` at fast.
+   * - R32
+     - The latch's decision time was read as CMP's, with 0.6 ns of setup.
+     - moderate
+     - The rows name the latch's split, the setup claim is withdrawn, and the logic's testbench delays
+       CMP 0.95 ns.
+     - ``cmp_alt``; the logic's testbench.

@@ -60,7 +60,7 @@ module kokum_cal (
 
   // Every flop but the cmp capture runs on the falling edge. The comparator's latch holds
   // each decision until the next strobe has decided, so the rising edge after a strobe
-  // captures that strobe's decision with most of a cycle of setup.
+  // captures that strobe's decision.
 
   // Release reset on a falling edge
   always_ff @(negedge clk or negedge rst_n) begin

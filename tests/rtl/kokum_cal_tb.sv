@@ -7,13 +7,14 @@ module kokum_cal_tb;
   localparam int Period = 1000;
   localparam int Never = 16;
 
-  // Routed outputs leave up to 1 ns after the falling edge, the tank and the comparator's
-  // input take 2.2 ns more to follow a new code, and the comparator's latch follows a strobe
-  // by up to 0.4 ns. The detector holds the start-up overshoot for a while, so the comparator
+  // Routed outputs leave up to 1 ns after the falling edge, and the tank and the comparator's
+  // input take 2.2 ns more to follow a new code. CMP changes 0.95 ns after its strobe, where
+  // cmp_alt reads it within 10% of the right rail, 50 ps before the capturing edge; no bench
+  // times CMP's own delay. The detector holds the start-up overshoot for a while, so the comparator
   // reads 1 then whatever the code.
   localparam int OutputDelay = 1000;
   localparam int SettleTime = 2200;
-  localparam int DecisionTime = 400;
+  localparam int DecisionTime = 950;
   localparam int OvershootTime = 2500;
   localparam int FirstWait = 6;
   localparam int TrialWait = 5;

@@ -51,7 +51,7 @@ buffers the tank into a mixer's LO port. The supply is 1.2 V +-5% from -20 to 85
 | DAC supply over its output current with SEARCH low, codes 0 and 15, % (-20 / 85 C) | 7.74 / 7.47 | 7.95 / 7.69 | 7.58 / 7.36 | at most 10 | dac_settle |
 | Tail current moved by the hand-over, tail steps (-20 / 85 C) | 0.12 / 0.23 | 0.10 / 0.23 | 0.15 / 0.28 | at most 1 | dac_settle |
 | Supply current with EN low, uA (-20 / 85 C) | 21.5 / 23.8 | 18.9 / 20.5 | 24.9 / 30.4 | at most 50 | idle |
-| Comparator decision time at 5 mV, ps | 256 | 399 | 206 | at most 400 | cmp_alt |
+| Comparator latch decision at 5 mV (CLK at the pin to the StrongARM's outputs half VDD apart, not to CMP), ps | 256 | 399 | 206 | at most 400 | cmp_alt |
 | Comparator errors on alternating +5 and -5 mV, of 10 | 0 | 0 | 0 | 0 | cmp_alt |
 | Comparator offset, mean - 3 sigma / mean + 3 sigma, 10 samples, mV | -8.1 / 8.5 | -7.9 / 8.0 | -8.9 / 10.0 | within 10 | cmp_mm |
 | Detector minus replica, mean - 3 sigma / mean + 3 sigma, 10 samples, mV | -9.9 / **10.7** | **-11.1** / 7.3 | **-12.4 / 10.9** | within 10 | det_mm |
@@ -155,8 +155,9 @@ stored code. The routed logic is held to 1.0 ns from CLK's falling edge to its o
 transistor run delays the outputs by that budget. A code therefore lands 1.0 ns after the edge that
 issued it. The tank's amplitude and the comparator's input take about 2.2 ns more to follow it, so the
 third strobe after it lands judges it, 2.5 ns later, and the comparator's latch holds that decision
-until the rising edge after it, where it is captured with about 0.6 ns of setup. A trial takes five
-cycles. The first trial code (0111) is applied with EN and is judged on the strobe 3.5 ns after EN
+until the rising edge after it, where it is captured. `cmp_alt` reads CMP, loaded by 3 fF, within
+10% of the right rail 50 ps before that edge at every corner; no bench times CMP's own delay from the
+strobe. A trial takes five cycles. The first trial code (0111) is applied with EN and is judged on the strobe 3.5 ns after EN
 reaches the pins, once the tank and the detector have settled from start-up. The search keeps the
 smallest code that reads 1, then confirms that code (1) and the one below it (0), stores the code
 with its band and a valid flag, and raises `done`. A search ends with `short` when code 15 still reads

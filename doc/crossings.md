@@ -28,7 +28,7 @@ pin, five-cycle trials and `tune_hi` at tail code 8.
 | DAC, `dac_settle`, worst error at a strobe, % | at most 1 | **2.33** | 0.21 | 0.64 | 0.16 | **4.51** |
 | detector, `det_mm` without mismatch, VDET minus VREP, mV | within 10 | -6.42 | 9.44 | -3.65 | -2.85 | 8.51 |
 | comparator, `cmp_alt`, wrong decisions | 0 | 0 | 0 | 0 | 0 | 0 |
-| comparator, `cmp_alt`, decision time, ps | at most 400 | 386 | 186 | 246 | 378 | 219 |
+| comparator, `cmp_alt`, latch decision (CLK to the StrongARM's outputs half VDD apart, not to CMP), ps | at most 400 | 386 | 186 | 246 | 378 | 219 |
 | buffer, `buf_drive`, LO swing, mV | at least 300 | 458 | 522 | 506 | 517 | 473 |
 | calibration, `cal_hi`, band code 0, amplitude error, % | at most 25 | | 22.6 (`over`, code 0) | | | |
 | calibration, `cal_lo`, band code 31, amplitude error, % | at most 25 | **45.7** (`short`, code 15) | | | | |
@@ -64,4 +64,4 @@ row and gates nothing.
 
 The detector, the comparator and the buffer hold their rows at every crossing, though the
 detector's nominal error reaches 9.4 mV at fast_cold before any mismatch is drawn, and the
-comparator decides in 386 ps at slow_hot, against 400.
+comparator's latch splits its outputs 386 ps after CLK at slow_hot, against 400.

@@ -85,7 +85,8 @@ reset devices, which loaded them more than the latch itself.
 ### What was changed
 
 Each row below adds one change to the row above. The decision is the longest over the ten strobes of
-`cmp_alt` at slow, -20 C, and the offset is the sigma of ten samples of `cmp_mm` at tt.
+`cmp_alt` at slow, -20 C, timed from CLK at the pin to the StrongARM's outputs half VDD apart (not to
+CMP, which follows through the SR latch), and the offset is the sigma of ten samples of `cmp_mm` at tt.
 
 | Change | Decision at slow | Wrong decisions | Offset sigma |
 |---|---|---|---|
@@ -178,7 +179,7 @@ latch of 0.18 um would remove most of that, but it costs the decision time that 
 
 | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|
-| Longest decision, -20 / 85 C, ps | 251.8 / 266.6 | 398.5 / 384.9 | 186.4 / 206.5 | at most 400 |
+| Longest latch decision (CLK to the StrongARM's outputs half VDD apart), -20 / 85 C, ps | 251.8 / 266.6 | 398.5 / 384.9 | 186.4 / 206.5 | at most 400 |
 | Wrong decisions of 10, -20 / 85 C | 0 / 0 | 0 / 0 | 0 / 0 | 0 |
 | Offset sigma over 10 samples, mV | 2.77 | 2.65 | 3.07 | |
 | Offset, mean plus 3 sigma / mean minus 3 sigma, mV | 8.54 / -8.09 | 8.04 / -7.84 | 9.79 / -8.64 | within 10 |
@@ -694,9 +695,10 @@ The routed logic is held to 1.0 ns from CLK's falling edge to its outputs, so a 
 comparator's followers and preamplifier need about 1 ns more (note "Comparator input carried over
 between trials"), so the third strobe after the code lands judges it, 2.5 ns later. A strobe's
 decision is held by the comparator's SR latch until the next strobe has decided, so the logic captures
-CMP on the rising edge after that strobe, with about 0.6 ns of setup, and uses it on the next falling
-edge. A trial therefore takes five cycles, and a whole search with its two confirmations takes 32
-cycles, the first trial's wait included. `osc` simulates 40.7 ns, and `cal_hi` and `cal_lo` simulate
+CMP on the rising edge after that strobe and uses it on the next falling edge. `cmp_alt` reads CMP
+within 10% of the right rail 50 ps before that edge at every corner; no bench times CMP's own delay
+(note "CMP timed as the latch's split"). A trial therefore takes five cycles, and a whole search with its two
+confirmations takes 32 cycles, the first trial's wait included. `osc` simulates 40.7 ns, and `cal_hi` and `cal_lo` simulate
 36.4 ns of search and a 7 ns restart. To keep them near 12 CPU minutes their step is at most 1.25 ps,
 with `abstol` at 1 nA and `vntol` at 10 uV. Against 1 ps steps and the default tolerances, `osc` at tt
 calibrated the same code 6 with the same decisions, read the amplitude 0.15% lower and the frequency
@@ -1757,3 +1759,19 @@ the tank window and the DAC's figure script, so those benches printed no `f_ghz`
 there. They now take the same post steps as in sign-off. Restart, tuning, phase-noise and idle decks
 were first given a SEARCH source of their own, which clashed with the one in the tail pins' include,
 so they take SEARCH from that include alone.
+
+## CMP timed as the latch's split
+
+`cmp_alt` times each decision from CLK's midpoint at the pin to the StrongARM's outputs half VDD
+apart, which is what the row `comparator_decision_time` asks. CMP follows that split through the SR
+latch and two inverters, so it changes later. The results table, the crossings and these notes had
+named the split as the comparator's decision time without saying where it is taken, and gave the
+capture of CMP on the rising edge after a strobe about 0.6 ns of setup, which holds only if CMP
+follows its strobe within 0.4 ns. No bench timed CMP itself.
+
+Fix: the rows say that they time the latch's split, and the setup figure is withdrawn. What stands
+from the project's own runs is `cmp_alt`'s read of CMP, loaded by 3 fF, within 10% of the right rail
+50 ps before the capturing edge at every corner, with no wrong decision. The logic's testbench gave CMP 0.4 ns after
+its strobe; it now gives 0.95 ns, the latest that this read supports, and passes its 22 cases (at
+1.05 ns it fails). CMP's delay into the routed capture flop is left to the flow's timing, open as
+`flow`.
