@@ -149,21 +149,21 @@ project, with the row that must catch it.
 
 ### Calibration
 
-`kokum_cal` works on CLK's falling edges, except for one flop that captures CMP on the rising edge.
-A search starts on `start`, on a band change while enabled, or on an enable whose band has no valid
+`kokum_cal` works on CLK's falling edges, except for one flop that captures CMP on the rising edge. A
+search starts on `start`, on a band change while enabled, or on an enable whose band has no valid
 stored code. The routed logic is held to 1.0 ns from CLK's falling edge to its outputs, and every
 transistor run delays the outputs by that budget. A code therefore lands 1.0 ns after the edge that
 issued it. The tank's amplitude and the comparator's input take about 2.2 ns more to follow it, so the
 third strobe after it lands judges it, 2.5 ns later, and the comparator's latch holds that decision
-until the rising edge after it, where it is captured. `cmp_alt` reads CMP, loaded by 3 fF, within
-10% of the right rail 50 ps before that edge at every corner; no bench times CMP's own delay from the
-strobe. A trial takes five cycles. The first trial code (0111) is applied with EN and is judged on the strobe 3.5 ns after EN
-reaches the pins, once the tank and the detector have settled from start-up. The search keeps the
-smallest code that reads 1, then confirms that code (1) and the one below it (0), stores the code
-with its band and a valid flag, and raises `done`. A search ends with `short` when code 15 still reads
-0, and with `over` when code 0 already reads 1. An enable on a band with a valid code applies the
-stored code at once. Reset clears the flag, and a band change while disabled only clears it. A search
-takes 32 cycles, 32 ns at 1 GHz.
+until the rising edge after it, where it is captured. `cmp_alt` reads CMP, loaded by 3 fF, within 10%
+of the right rail 50 ps before that edge at every corner; no bench times CMP's own delay from the
+strobe. A trial takes five cycles. The first trial code (0111) is applied with EN and is judged on the
+strobe 3.5 ns after EN reaches the pins, once the tank and the detector have settled from start-up. The
+search keeps the smallest code that reads 1, then confirms that code (1) and the one below it (0),
+stores the code with its band and a valid flag, and raises `done`. A search ends with `short` when code
+15 still reads 0, and with `over` when code 0 already reads 1. An enable on a band with a valid code
+applies the stored code at once. Reset clears the flag, and a band change while disabled only clears
+it. A search takes 32 cycles, 32 ns at 1 GHz.
 
 ### Simulation notes
 

@@ -693,18 +693,18 @@ at it and 0 at code 5 (`signoff sim`, 2026-12-21). The trials have since grown t
 The routed logic is held to 1.0 ns from CLK's falling edge to its outputs, so a code lands on the DAC
 1.0 ns after the edge that issued it. The tank settles about 1 ns after the code lands, and the
 comparator's followers and preamplifier need about 1 ns more (note "Comparator input carried over
-between trials"), so the third strobe after the code lands judges it, 2.5 ns later. A strobe's
-decision is held by the comparator's SR latch until the next strobe has decided, so the logic captures
-CMP on the rising edge after that strobe and uses it on the next falling edge. `cmp_alt` reads CMP
-within 10% of the right rail 50 ps before that edge at every corner; no bench times CMP's own delay
-(note "CMP timed as the latch's split"). A trial therefore takes five cycles, and a whole search with its two
-confirmations takes 32 cycles, the first trial's wait included. `osc` simulates 40.7 ns, and `cal_hi` and `cal_lo` simulate
-36.4 ns of search and a 7 ns restart. To keep them near 12 CPU minutes their step is at most 1.25 ps,
-with `abstol` at 1 nA and `vntol` at 10 uV. Against 1 ps steps and the default tolerances, `osc` at tt
-calibrated the same code 6 with the same decisions, read the amplitude 0.15% lower and the frequency
-0.16% lower (61.21 against 61.31 GHz), and took 715 s against 927 s (`signoff sim` with four-cycle
-trials, 2026-12-21). The calibrating runs' frequencies therefore read about 1.5% low, while the tuning
-benches keep 0.75 ps.
+between trials"), so the third strobe after the code lands judges it, 2.5 ns later. A strobe's decision
+is held by the comparator's SR latch until the next strobe has decided, so the logic captures CMP on
+the rising edge after that strobe and uses it on the next falling edge. `cmp_alt` reads CMP within 10%
+of the right rail 50 ps before that edge at every corner; no bench times CMP's own delay (note "CMP
+timed as the latch's split"). A trial therefore takes five cycles, and a whole search with its two
+confirmations takes 32 cycles, the first trial's wait included. `osc` simulates 40.7 ns, and `cal_hi`
+and `cal_lo` simulate 36.4 ns of search and a 7 ns restart. To keep them near 12 CPU minutes their step
+is at most 1.25 ps, with `abstol` at 1 nA and `vntol` at 10 uV. Against 1 ps steps and the default
+tolerances, `osc` at tt calibrated the same code 6 with the same decisions, read the amplitude 0.15%
+lower and the frequency 0.16% lower (61.21 against 61.31 GHz), and took 715 s against 927 s (`signoff
+sim` with four-cycle trials, 2026-12-21). The calibrating runs' frequencies therefore read about 1.5%
+low, while the tuning benches keep 0.75 ps.
 
 ## Amplitude read on the last step's overshoot
 
@@ -1769,9 +1769,9 @@ named the split as the comparator's decision time without saying where it is tak
 capture of CMP on the rising edge after a strobe about 0.6 ns of setup, which holds only if CMP
 follows its strobe within 0.4 ns. No bench timed CMP itself.
 
-Fix: the rows say that they time the latch's split, and the setup figure is withdrawn. What stands
-from the project's own runs is `cmp_alt`'s read of CMP, loaded by 3 fF, within 10% of the right rail
-50 ps before the capturing edge at every corner, with no wrong decision. The logic's testbench gave CMP 0.4 ns after
-its strobe; it now gives 0.95 ns, the latest that this read supports, and passes its 22 cases (at
-1.05 ns it fails). CMP's delay into the routed capture flop is left to the flow's timing, open as
+Fix: the rows say that they time the latch's split, and the setup figure is withdrawn. What stands from
+the project's own runs is `cmp_alt`'s read of CMP, loaded by 3 fF, within 10% of the right rail 50 ps
+before the capturing edge at every corner, with no wrong decision. The logic's testbench gave CMP 0.4
+ns after its strobe; it now gives 0.95 ns, the latest that this read supports, and passes its 22 cases
+(at 1.05 ns it fails). CMP's delay into the routed capture flop is left to the flow's timing, open as
 `flow`.

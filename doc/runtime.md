@@ -12,7 +12,7 @@ commit 5cf7bec (2026-12-22), whose change was to documents, a comment and the lo
 comparator delay, printed the same figures and took 36 minutes and 192 CPU minutes (190.8 user, 1.3
 system), 8 short of 200. Its `cal_hi` printed 12.4, 14.6 and 11.9 minutes of analysis (search and
 restart) at tt, slow and fast, and `osc` 11.6, 11.6 and 10.8 minutes, against the table's 11.3,
-12.9, 11.0 and 9.4, 9.0, 8.1: the same work ran about a fifth slower on the machine that day.
+12.9, 11.0 and 9.4, 9.0, 8.1: the same work ran 10 to 33% slower on the machine that day.
 
 Each figure below is the analysis time that ngspice printed in that run (its closing line, or the sum
 of a command bench's two decks). Under that load a printed time counts more than the run's own CPU
